@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# Makefile  netlists, main job, tests and design-review runs
+# ----------------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+KIT       := $(PDK_ROOT)/sky130A
+MODELS    := $(KIT)/libs.tech/combined/sky130.lib.spice
+STDCELLS  := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
+
+LEAVES    := brw_divider brw_input brw_shifter brw_latch brw_restorer
+NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
+CONFIG    := signoff/bootrailwatch.toml
+
+# xschem needs a .xschem folder in HOME, and runs started in the same
+# second need their own undo store.
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+               --tcl 'set top_is_subckt 1; set undo_type memory'
+
+# Standalone runs use their own start-up file and header, the same options
+# as the sign-off configuration and the kit's typical passives.
+SPICEINIT := build/spiceinit/.spiceinit
+RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
+             SIGNOFF_HEADER=$(CURDIR)/build/$(1)/header.spice \
+             SIGNOFF_NETLIST=$(CURDIR)/build/cells.spice \
+             SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
+             SIGNOFF_TEMP=$(3) SIGNOFF_VDD=$(4) SIGNOFF_CORNER=$(1)
+
+.PHONY: all netlist main test tcltest signoff pending form gmin taps clean
+.SECONDARY:
+
+all: main
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+build/cells.spice: $(NETLISTS)
+	@mkdir -p build
+	{ cat $(NETLISTS); awk 'tolower($$0) ~ /^\.subckt sky130_fd_sc_hd__inv_2 / {keep = 1} keep {print} keep && /^\.ends/ {exit}' $(STDCELLS); } > $@
+
+$(SPICEINIT):
+	@mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $@
+
+# header NAME PROCESS TEMP VDD
+define header
+build/$(1)/header.spice:
+	@mkdir -p build/$(1)
+	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-15 abstol=1e-15\n.temp $(3)\n.param vdd=$(4)\n' > $$@
+endef
+$(eval $(call header,tt,tt,27,1.8))
+$(eval $(call header,ss_cold,ss,0,1.62))
+$(eval $(call header,ff_hot,ff,70,1.98))
+
+build/ss_cold_gmin17/header.spice: build/ss_cold/header.spice
+	@mkdir -p $(dir $@)
+	sed 's/gmin=1e-15/gmin=1e-17/' $< > $@
+
+STANDALONE := build/cells.spice $(SPICEINIT)
+
+# ----------------------------------------------------------------------------
+# Main job: the whole circuit at tt
+# ----------------------------------------------------------------------------
+
+main: $(STANDALONE) build/tt/header.spice
+	$(call RUN,tt,function,27,1.8) tclsh benches/function.tcl
+	$(call RUN,tt,trim,27,1.8) tclsh benches/trim.tcl
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: tcltest signoff pending
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Design-review runs, recorded in doc/
+# ----------------------------------------------------------------------------
+
+form: $(SPICEINIT)
+	tclsh benches/threshold_form.tcl
+
+gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin17/header.spice
+	$(call RUN,ss_cold,gmin15,0,1.62) tclsh benches/trim.tcl
+	$(call RUN,ss_cold_gmin17,gmin17,0,1.62) tclsh benches/trim.tcl
+
+taps: $(STANDALONE) build/ss_cold/header.spice build/ff_hot/header.spice
+	$(call RUN,ss_cold,taps,0,1.62) tclsh benches/taps.tcl
+	$(call RUN,ff_hot,taps,70,1.98) tclsh benches/taps.tcl
+
+clean:
+	rm -rf build

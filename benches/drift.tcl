@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# drift.tcl  trip at the row temperature with the 27 C code
+# ----------------------------------------------------------------------------
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+package require brw_bench 1.0
+
+set code [dict get [::brw::bench::trimCode] code]
+::brw::bench::figure code $code
+
+set temperature [::brw::bench::setting temp]
+::brw::bench::figure trip_v [format %.4f [::brw::bench::tripAt $code bisect -temp $temperature]]

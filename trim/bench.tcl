@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  decks, tester and transients for the command benches
+# ----------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide brw_bench 1.0
+package require brw_trim 1.0
+
+namespace eval ::brw::bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # source impedances and edges of the test fixture
+    variable fixture {
+        trimOhms   1k
+        clearOhms  1k
+        railOhms   1
+        edge       1e-9
+        loadFarads 20f
+    }
+
+    # trim search and trip bisection
+    variable trimRail  1.45
+    variable trimTemp  27
+    variable window    {1.10 1.80}
+    variable tolerance 0.001
+}
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+proc ::brw::bench::setting {name} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq {}} {
+        error "$key is not set"
+    }
+    return $::env($key)
+}
+
+proc ::brw::bench::folder {} {
+    set folder [setting dir]
+    file mkdir $folder
+    return $folder
+}
+
+proc ::brw::bench::figure {name value} {
+    puts [format "%-24s = %s" $name $value]
+    flush stdout
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# A PWL source text from a list of time and level pairs.
+proc ::brw::bench::pwl {points} {
+    return "pwl([join $points { }])"
+}
+
+# The macro with its fixture. rail, clear and each trim bit are PWL point
+# lists; a trim bit follows the rail when set.
+proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
+    variable root
+    variable fixture
+    dict with fixture {}
+
+    set lines [list "* $title" \
+        ".include [setting header]" \
+        ".include [setting netlist]" \
+        ".include $root/spice/bootrailwatch.spice" \
+        "" \
+        "* supply, clear and trim" \
+        "vsupply supply 0 [pwl $rail]" \
+        "rsupply supply vdd $railOhms" \
+        "vclear clearsource 0 [pwl $clear]" \
+        "rclear clearsource clear $clearOhms"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set points {}
+        foreach {time level} $rail {
+            lappend points $time [expr {(($code >> $bit) & 1) * $level}]
+        }
+        lappend lines "vtrim$bit trimsource$bit 0 [pwl $points]" \
+            "rtrim$bit trimsource$bit trim$bit $trimOhms"
+    }
+    lappend lines "" \
+        "* macro and flag load" \
+        "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
+        "vlogic logic 0 [pwl $rail]" \
+        "xload flag 0 0 logic logic flagload sky130_fd_sc_hd__inv_2" \
+        "cload flag 0 $loadFarads" \
+        ".save [join $saves { }]" \
+        ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+# Trim tester
+# ----------------------------------------------------------------------------
+
+proc ::brw::bench::openTester {name args} {
+    variable root
+    set folder [folder]
+    set path [deck $folder/$name.spice "trim probes" {0 1.8} {0 1.8} 0]
+    set command [list | [info nameofexecutable] $root/trim/tester.tcl $path $folder/$name.log {*}$args 2>@1]
+    set channel [open $command r+]
+    fconfigure $channel -buffering line
+    return $channel
+}
+
+proc ::brw::bench::closeTester {channel} {
+    catch {puts $channel bye}
+    close $channel
+}
+
+# The production search at 1.45 V and 27 C, whatever the corner's temperature.
+proc ::brw::bench::trimCode {} {
+    variable trimRail
+    variable trimTemp
+    set tester [openTester trim -temp $trimTemp]
+    try {
+        set result [::brw::trim::searchDict $tester -rail $trimRail]
+    } finally {
+        closeTester $tester
+    }
+    return $result
+}
+
+# Falling trip at one code, at the temperature that the header sets.
+proc ::brw::bench::tripAt {code {name bisect} args} {
+    variable window
+    variable tolerance
+    set tester [openTester $name {*}$args]
+    try {
+        set trip [::brw::trim::bisect $tester $code {*}$window -tolerance $tolerance]
+    } finally {
+        closeTester $tester
+    }
+    return $trip
+}
+
+# ----------------------------------------------------------------------------
+# Transients
+# ----------------------------------------------------------------------------
+
+# Runs a deck in batch mode with its own control lines and returns the log.
+proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
+    set folder [folder]
+    set path [deck $folder/$name.spice $name $rail $clear $code $saves]
+    set text [read [set channel [open $path r]]]
+    close $channel
+    set text [string map [list "\n.end" "\n.control\n[join $control \n]\n.endc\n.end"] $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+
+    set log $folder/$name.log
+    if {[catch {exec ngspice -b $path >& $log}]} {
+        error "ngspice failed on $path, see $log"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    # A failed measure is reported by its missing value, not here.
+    if {[regexp -line {^\s*(Error|ERROR|Fatal)(?!: measure).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $output bad]} {
+        error "ngspice: [string trim $bad] in $log"
+    }
+    if {![regexp {Doing analysis at TEMP = (\S+)} $output -> temperature]
+            || abs($temperature - [setting temp]) > 0.01} {
+        error "the transient of $name did not run at [setting temp] C, see $log"
+    }
+    return $output
+}
+
+# One value printed by a measure or print line, or an error.
+proc ::brw::bench::value {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
+        error "no value of $name in the ngspice log"
+    }
+    return $number
+}
+
+# The same, or {} where the measure failed.
+proc ::brw::bench::valueOrNone {output name} {
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] && [string is double -strict $number]} {
+        return $number
+    }
+    return {}
+}

@@ -1,0 +1,6 @@
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl  package index for the trim and bench code
+# ----------------------------------------------------------------------------
+
+package ifneeded brw_trim 1.0 [list source [file join $dir trim.tcl]]
+package ifneeded brw_bench 1.0 [list source [file join $dir bench.tcl]]

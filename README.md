@@ -1,0 +1,81 @@
+# bootrailwatch
+
+bootrailwatch is a reference-free, latched brown-out monitor hard macro for
+the 1.8 V always-on rail, in SKY130 with the 1.8 V devices. It draws a few
+nanoamperes from the rail that it watches. When the rail falls below a
+production-trimmed trip of 1.45 V the flag sets and stays set until the
+always-on logic clears it, so firmware can read on wake whether the rail
+dipped while the core slept. No bandgap or bias circuit runs.
+
+## 1. Design
+
+The rail is divided by a 5-bit trimmable string of off-state PMOS units.
+The selected tap (`sense`) drives a leakage-mode common-source stage, an
+`nfet_01v8` against an off-state `pfet_01v8` load whose gate sits 0.4 of the
+rail below its source (`bias`, a node of the same string). The stage's own
+switching point is the threshold. Four level-shifting inverters lift the
+decision toward the rail, and the restorer makes a full-swing flag and takes
+the clear. The latch inverter drives the top of an off-state PMOS tap string
+that supplies the input stage and the shifting inverters, so a trip removes
+their supply and the macro latches, drawing only leakage until a clear
+arrives.
+
+The block diagram is shown below.
+
+```
+            vdd
+             |
+   +---------+----------+        +-----------------------------------------------+
+   | brw_divider         | sense  | brw_core                                      |
+   | 162 lvt units,      |------->| brw_input --n0--> brw_shifter --b4--+         |
+   | 5-level NMOS tree   | bias   |   (load from vlatch)  (taps t2..t5) |         |
+   | MIM ratio caps      |------->|      ^                    ^         v         |
+   +---------------------+        |      |  vlatch, t2..t5    |   brw_restorer ---+--> flag
+     ^ trim4..trim0               |   brw_latch <--- trip ----+------ (NOR, clear) |
+                                  +------------------------------------^----------+
+                                                                       clear
+```
+
+The pins are listed in the following table.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V | monitored always-on rail and the only supply |
+| `vss` | ground | 0 V | |
+| `trim4`..`trim0` | input | `vss` or `vdd`, static | trim code, a higher code gives a higher trip |
+| `clear` | input | `vss` or `vdd` | high clears the flag, held for at least 5 ms |
+| `flag` | output | `vss` or `vdd` | high once the rail has fallen below the trip since the last clear, and after power-up |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up
+
+```
+make          # netlists the schematics and runs the whole circuit at tt
+make test     # tcltest suite, signoff run, then the pending list
+```
+
+The project needs `signoff`, the sign-off command installed on the
+machine, as well as xschem, ngspice and the SKY130 kit under `$PDK_ROOT`.
+The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
+signed off. Items not met yet are listed in `signoff/pending` with their
+figures and reasons.
+
+Other make targets record the design-review runs: `make form` (threshold
+forms over temperature), `make gmin` (the ss_cold trip at gmin 1e-17 against
+1e-15) and `make taps` (tap levels loaded against unloaded, at ss_cold and
+ff_hot).
+
+## 4. Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics: `brw_divider`, `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer` |
+| `spice/` | `brw_core` and `bootrailwatch`, the levels above the leaves |
+| `benches/` | ngspice decks and Tcl command benches |
+| `trim/` | production trim procedure, its ngspice tester and the bench library |
+| `tests/` | tcltest suite, its cases and the planted faults |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and failures, design review, recorded runs |
