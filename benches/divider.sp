@@ -30,18 +30,27 @@ cload  flag 0 20f
 * one, which leaves the chain half switched, so Newton gets more room.
 option itl1=500 gminsteps=50 srcsteps=50
 
-* The chain has switched where b4 falls below half of its own tap. Clear is
-* held at the rail, so the latch stays armed and every point is a plain DC
-* solution.
+* The chain has switched where b1, the first inverter's output, rises above
+* half of vlatch, which is the rail while clear holds the latch armed.
 let low       = 0.9
-let high      = 2.3
-let tolerance = 0.25e-3
+let high      = 2.4
+let tolerance = 0.5e-3
 let trips     = vector(32)
 let outside   = 0
 
+* Code 0 searches the whole window, and every later code from 80 mV below
+* to 120 mV above the trip of the code before. That holds a step of either
+* sign and keeps the operating points near 320 a corner, because each one
+* may fail over to ngspice's slow transient operating point at the cold and
+* sf corners.
 let code = 0
 while code < 32
-  * window ends, then bisection
+  if code > 0
+    let low = trips[code - 1] - 0.08
+    let high = trips[code - 1] + 0.12
+  end
+
+  * window ends
   let rail = high
   let ends = 0
   while ends < 2
@@ -54,7 +63,7 @@ while code < 32
     alter vsupply dc = $&rail
     alter vclear dc = $&rail
     op
-    let good = v(xmacro.xcore.b4) > v(xmacro.xcore.t5) / 2
+    let good = v(xmacro.xcore.xshifter.b1) lt v(xmacro.xcore.vlatch) / 2
     if ends = 0
       if good = 0
         let outside = outside + 1
@@ -69,6 +78,7 @@ while code < 32
     let ends = ends + 1
   end
 
+  * bisection
   let lower = low
   let upper = high
   while upper - lower > tolerance
@@ -82,7 +92,7 @@ while code < 32
     alter vsupply dc = $&rail
     alter vclear dc = $&rail
     op
-    if v(xmacro.xcore.b4) > v(xmacro.xcore.t5) / 2
+    if v(xmacro.xcore.xshifter.b1) < v(xmacro.xcore.vlatch) / 2
       let upper = rail
     else
       let lower = rail

@@ -10,7 +10,6 @@ set code 13
 set nodes {
     sense xmacro.sense
     bias  xmacro.bias
-    t2    xmacro.xcore.t2
     t3    xmacro.xcore.t3
     t4    xmacro.xcore.t4
     t5    xmacro.xcore.t5
@@ -38,7 +37,7 @@ set text [read $channel]
 close $channel
 set text [string map [list \
     "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
-    "xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 sense bias brw_divider\nxlatch 0 vdd 0 vlatch t2 t3 t4 t5 brw_latch\nrflag flag 0 1meg" \
+    "xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 sense bias brw_divider\nxlatch 0 vdd 0 vlatch vshift t3 t4 t5 brw_latch\nrflag flag 0 1meg" \
     "taps_loaded" "taps_unloaded"] $text]
 foreach {name node} $nodes {
     set text [string map [list "v($node)" "v([lindex [split $node .] end])"] $text]

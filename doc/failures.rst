@@ -16,29 +16,38 @@ than ``signoff sim``.
 
 Both forms of the input stage were simulated by ``make form``
 (``benches/threshold_form.tcl``) with an ideal sense ratio, so that the
-figures belong to the stage and its divider alone. Form A has the load's
-source on the rail and its gate on 0.6 of the rail. Form B has the load's
-gate on its source and a divider whose lower section is ``pfet_01v8_lvt``
-and upper section ``pfet_01v8``, sized for 1.45 V at tt and 27 C.
+figures belong to the stage and its divider alone. Form A is the stage as
+built: the load's source on the rail and its gate on 0.5526 of the rail,
+the nfet 24 um in two fingers, sense at 0.1265 of the rail (code 11). Form
+B has the load's gate on its source and a divider whose lower section is
+``pfet_01v8_lvt`` and upper section ``pfet_01v8``, sized for 1.45 V at tt
+and 27 C.
 
-The trip in volts is given in the following table (``make form``).
+The trip in volts (the rail at which ``n0`` crosses half the rail) is given
+in the following table (``make form``).
 
 ======  ======  ======  ======  ======  ======  ======
 Corner  A, 0 C  A, 27   A, 70   B, 0 C  B, 27   B, 70
 ======  ======  ======  ======  ======  ======  ======
-tt      1.469   1.440   1.397   2.643   1.450   0.820
-sf      1.744   1.724   1.693   0.239   0.258   0.307
-fs      1.210   1.177   1.126   34.3    11.1    3.02
+tt      1.478   1.487   1.510   2.643   1.450   0.820
+sf      1.752   1.781   1.821   0.239   0.258   0.307
+fs      1.240   1.236   1.238   34.3    11.1    3.02
 ======  ======  ======  ======  ======  ======  ======
 
-Form A is kept. Its drift at tt is +29 and -43 mV from 27 C, inside the
-specification's 120 mV and its 50 mV stretch, and its sf and fs spread
-(+0.28 and -0.26 V at 27 C) fits a 5-bit trim range. Form B fails on both
-counts. The two divider sections leak with activation energies so far apart
-that the sense ratio moves 3 V over temperature at tt, and the process
-corners move the two sections in opposite directions, so no trim range
-holds its sf and fs trips. The plain stage's switching point alone rises
-from 0.20 to 0.36 V between 27 and 70 C at tt, as the plan predicted.
+Form A is kept. Its drift at tt is -9 and +23 mV from 27 C, inside the
+specification's 120 mV and its 50 mV stretch, and its sf and fs spread at
+27 C (+0.29 and -0.25 V) fits a 5-bit trim range. Form B fails on both
+counts. Its two divider sections leak with activation energies so far
+apart that the sense ratio moves the trip by 1.8 V over temperature at tt,
+and the process corners move the two sections in opposite directions, so
+no trim range holds its sf and fs trips. The plain stage's switching point
+rises from 0.28 to 0.36 V between 27 and 70 C at tt, as the plan
+predicted.
+
+An earlier form A, with the load's gate on 0.6 of the rail and a 4 um
+nfet, drifted +29 and -43 mV at tt over the same range (``make form``,
+first circuit). The gate was moved to 0.55 of the rail for speed
+(entry 8).
 
 2. Leakage of narrow lvt units
 ==============================
@@ -82,18 +91,23 @@ the rail. The trim bisection through the whole circuit gave trips 13 to
 26 mV lower, rising with the code (codes 10, 13, 20 and 21, standalone at
 tt), because the stage's transition spans tens of millivolts of rail and
 the chain decides where ``n0`` reaches the first inverter's threshold. The
-bench now takes the rail at which ``b4`` falls below half of its tap. Its
-trips agree with the bisection within 4 mV (1.4645 against 1.4640 V at
-code 10, 1.5294 against 1.5310 V at code 13).
+bench then took the rail at which ``b4`` falls below half of its tap, and
+its trips agreed with the bisection within 4 mV (1.4645 against 1.4640 V
+at code 10, 1.5294 against 1.5310 V at code 13). Once the later inverters
+ran from taps that sag together while they switch, their DC solution near
+the trip was no longer unique, so the bench now takes the rail at which
+``b1``, the first inverter's output, rises above half of ``vlatch``. Each
+bisection point starts from the solution at the upper bound, so the trip
+found is that of a falling rail.
 
 6. Corner spread and the trim range
 ===================================
 
-At 27 C the sf corner raises a code's trip by about 0.19 V and fs lowers it
-by 0.2 to 0.43 V, more at high codes (``divider`` bench, standalone, all
-codes). The divider is graded so that code 0 trips at 1.233 V and code 31
-at 1.903 V at tt, which leaves code 29 as the fs code and code 3 as the sf
-code at 1.45 V.
+At 27 C the sf corner raises a code's trip by about 0.18 V and fs lowers it
+by 0.19 to 0.39 V, more at high codes (``divider`` bench at every corner).
+The divider is graded so that code 0 trips near 1.24 V and code 31 near
+1.88 V at tt, which leaves code 2 as the sf code and code 28 or 29 as the
+fs code at 1.45 V.
 
 7. Divider lag after a rail step
 ================================
@@ -115,3 +129,106 @@ toward ``vlatch`` (13 of 19 nodes), whose MOS decoupling caps are removed
 because they held the taps low while the latch released. With the fix the
 step to 1.62 V leaves the flag at 6 nV at tt and the dip sets it in 0.54 ms
 (standalone ``events`` at tt).
+
+8. Slow dip at ss_cold
+======================
+
+At ss_cold (0 C) the input stage's leakage is so small that ``n0`` takes
+milliseconds to fall from the rail to the first inverter's threshold after
+a dip to 1.25 V. The attempts on ``dip_sets_flag`` at ss_cold are given in
+the following table.
+
+=======  =====================================================  ==============  ======================================
+Attempt  Change                                                 Dip to flag     Run
+=======  =====================================================  ==============  ======================================
+1        none (divider uncompensated, load gate 0.4 below)      4.10 ms         ``signoff run``, first circuit
+2        MIM compensation of entry 7                            none in 10 ms   ``signoff run``, second circuit
+3        input pair scaled 6 to 8 times at L = 1 um             7.0 to 9.8 ms   standalone ``events`` at ss_cold
+4        load gate 0.45 of the rail below its source, input     6.29 ms         ``signoff run``, third circuit
+         nfet 24 um in two fingers                                              (2.38 ms standalone, typical passives)
+5        dummy load on ``trip`` (entry 10), first inverter on   1.77 ms         standalone ``events`` with the
+         ``vlatch`` (entry 11)                                                  sign-off header of ss_cold
+=======  =====================================================  ==============  ======================================
+
+The first attempt was fast only because the uncompensated divider left
+``sense`` high after the step, which also caused the false set of entry 7.
+Compensation brought ``sense`` down with the rail and the stage's current
+with it. Scaling the input pair gave little, because the trip code fell
+with it and the current at the trip is set by the load. Driving the load
+harder (attempt 4) raises the current at the trip about seven times, and
+the two-finger drain keeps the load on ``n0`` small. The sign-off corner
+adds high MIM capacitance, which over-compensates ``bias`` and took back
+most of that gain, until the dummy load of attempt 5 gave ``bias`` a steady
+capacitance of its own.
+
+9. Trim step at the hot and sf corners
+======================================
+
+A code's step in rail voltage is wider at ff_hot than at tt by a factor of
+1.1 to 1.3, and wider again at sf. The range must still reach the fs trip
+at 1.45 V, so the steps cannot simply shrink. The attempts on
+``trim_step`` are given in the following table.
+
+=======  =====================================================  =====================  ================================
+Attempt  Change                                                 Worst step             Run
+=======  =====================================================  =====================  ================================
+1        uniform 22.6 mV steps at tt (first input stage)        28.0 mV at ff_hot      standalone ``divider`` at ff
+2        steps graded 23.6 to 18.7 mV from a linear model of    28.7 mV at ff_hot,     ``signoff run``, second circuit
+         the ff_hot widening                                    49.4 mV at sf
+3        load gate 0.45 below its source, steps graded from     25.3 mV at ff_hot,     ``signoff run``, sixth circuit
+         the measured ff_hot widening                           29.0 mV at sf
+4        tap units 6 to 20 widened by 4%, first inverter on     24.4 mV at ff_hot,     ``signoff run``, seventh circuit,
+         its own latch output (entry 12)                        26.7 mV at sf          and standalone ``divider`` at sf
+=======  =====================================================  =====================  ================================
+
+The row is met at tt, ss_cold, ff_hot and fs and missed at sf. Narrowing
+the sf steps to 25 mV would take the tt steps to about 17.5 mV, and the
+range would then stop short of the fs trip at 1.45 V, which fails
+``untrimmed_code`` at fs instead.
+
+10. Kick on bias at a clear
+===========================
+
+At ss_cold the clear of the whole-circuit sequence failed twice (flag
+1.62 V after the clear, ``signoff run``, third circuit). When the latch
+releases, ``vlatch`` steps from 0 to the rail, and the load's gate
+capacitance carries that step onto ``bias`` (from 0.92 to 1.19 V at
+1.62 V). The divider's time constant at 0 C is far longer than the clear,
+so the load stayed weak and ``n0`` low. Fix: a dummy of the load, gate on
+``bias`` and drain, source and well on ``trip``, which steps the other way,
+so the two charges cancel.
+
+11. First inverter drains its tap
+=================================
+
+With the kick removed, the ss_cold clear worked but the dip after it went
+unseen. While ``n0`` rose slowly through mid-rail the first shifting
+inverter conducted through for about 2 ms and pulled tap t2 from 0.88 to
+0.27 V. The tap string carries about 10 pA at 0 C, so t2 was still at
+0.6 V when the dip came and the inverter had no supply to pass it on.
+Fix: the first inverter runs from ``vlatch``, which the latch holds stiff,
+and t2 is no longer a tap. The other three inverters see fast edges and
+stay on t3 to t5. With entries 10 and 11 the sequence at ss_cold has no
+wrong flag level and the dip sets the flag in 1.77 ms (standalone
+``function`` and ``events`` with the sign-off header of ss_cold).
+
+12. Two operating points near the trip
+======================================
+
+With the first inverter on ``vlatch``, the ``divider`` bench at tt gave a
+41.5 mV step at code 26 and a 4.4 mV step at code 27 (``signoff run``,
+fourth circuit). At 1.82 V and code 27 the circuit had two DC solutions,
+``n0`` at 0.67 V or at 1.23 V, and the bisection found the trip 19 mV above
+its neighbours' line. While ``n0`` sits mid-rail the first inverter
+conducts through about a microampere, ``vlatch`` droops, the load's source
+drops with it, and ``n0`` falls further.
+
+A stiffer latch pull-up (W = 10 um, L = 0.15 um) cleared tt (steps 19.3 to
+22.3 mV, standalone ``divider``), but at sf above 1.9 V the droop was still
+10 mV at 1.1 uA and the trip of code 20 read 6.6 mV below that of code 19
+(standalone ``divider`` at sf). Moving the first inverter off ``vlatch``
+removed the second solution there (standalone operating points at sf, code
+20, 1.96 to 2.02 V). Fix: the latch has a second inverter, driven by
+``trip`` like the first, whose output ``vshift`` supplies the first shifting
+inverter alone. Its crowbar current no longer touches the load's source,
+and every stage is still cut off by a trip.

@@ -23,6 +23,8 @@ namespace eval ::brw::bench {
     variable trimTemp  27
     variable window    {1.10 1.80}
     variable tolerance 0.001
+
+    variable numberForm {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ----------------------------------------------------------------------------
@@ -174,9 +176,11 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
     return $output
 }
 
-# One value printed by a measure or print line, or an error.
+# One value printed by a measure or print line, or an error. Tcl reads nan
+# and inf as doubles, so the number's form is checked instead.
 proc ::brw::bench::value {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
+    set number [valueOrNone $output $name]
+    if {$number eq {}} {
         error "no value of $name in the ngspice log"
     }
     return $number
@@ -184,7 +188,8 @@ proc ::brw::bench::value {output name} {
 
 # The same, or {} where the measure failed.
 proc ::brw::bench::valueOrNone {output name} {
-    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] && [string is double -strict $number]} {
+    variable numberForm
+    if {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] && [regexp $numberForm $number]} {
         return $number
     }
     return {}

@@ -54,7 +54,8 @@ proc spice {command} {
 }
 
 proc value {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] || ![string is double -strict $number]} {
+    set form {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] || ![regexp $form $number]} {
         fail "no value of $name in ngspice output"
     }
     return $number

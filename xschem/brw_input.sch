@@ -14,15 +14,18 @@ C {lab_pin.sym} 20 -200 0 1 {name=p9 sig_type=std_logic lab=sense}
 C {iopin.sym} -40 -160 0 0 {name=p10 lab=vlatch}
 N -40 -160 20 -160 {lab=vlatch}
 C {lab_pin.sym} 20 -160 0 1 {name=p12 sig_type=std_logic lab=vlatch}
-C {iopin.sym} -40 -120 0 0 {name=p13 lab=bias}
-N -40 -120 20 -120 {lab=bias}
-C {lab_pin.sym} 20 -120 0 1 {name=p15 sig_type=std_logic lab=bias}
-C {iopin.sym} -40 -80 0 0 {name=p16 lab=vss}
-N -40 -80 20 -80 {lab=vss}
-C {lab_pin.sym} 20 -80 0 1 {name=p18 sig_type=std_logic lab=vss}
-C {opin.sym} -40 -40 0 0 {name=p19 lab=n0}
-N -40 -40 20 -40 {lab=n0}
-C {lab_pin.sym} 20 -40 0 1 {name=p21 sig_type=std_logic lab=n0}
+C {ipin.sym} -40 -120 0 0 {name=p13 lab=trip}
+N -40 -120 20 -120 {lab=trip}
+C {lab_pin.sym} 20 -120 0 1 {name=p15 sig_type=std_logic lab=trip}
+C {iopin.sym} -40 -80 0 0 {name=p16 lab=bias}
+N -40 -80 20 -80 {lab=bias}
+C {lab_pin.sym} 20 -80 0 1 {name=p18 sig_type=std_logic lab=bias}
+C {iopin.sym} -40 -40 0 0 {name=p19 lab=vss}
+N -40 -40 20 -40 {lab=vss}
+C {lab_pin.sym} 20 -40 0 1 {name=p21 sig_type=std_logic lab=vss}
+C {opin.sym} -40 0 0 0 {name=p22 lab=n0}
+N -40 0 20 0 {lab=n0}
+C {lab_pin.sym} 20 0 0 1 {name=p24 sig_type=std_logic lab=n0}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP1
 W=1
 L=2
@@ -31,41 +34,70 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 280 -150 240 -150 {lab=bias}
-C {lab_pin.sym} 240 -150 0 0 {name=p24 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 240 -150 0 0 {name=p27 sig_type=std_logic lab=bias}
 N 320 -180 320 -210 {lab=vlatch}
-C {lab_pin.sym} 320 -210 0 1 {name=p26 sig_type=std_logic lab=vlatch}
+C {lab_pin.sym} 320 -210 0 1 {name=p29 sig_type=std_logic lab=vlatch}
 N 320 -120 320 -80 {lab=n0}
-C {lab_pin.sym} 320 -80 0 1 {name=p28 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 320 -80 0 1 {name=p31 sig_type=std_logic lab=n0}
 N 320 -150 430 -150 {lab=vlatch}
-C {lab_pin.sym} 430 -150 0 1 {name=p30 sig_type=std_logic lab=vlatch}
-T {W=1 L=2: off-state load, gate 0.4 of the rail below its source.
+C {lab_pin.sym} 430 -150 0 1 {name=p33 sig_type=std_logic lab=vlatch}
+T {W=1 L=2: off-state load, its gate 0.45 of the rail below its source.
 Long to stay subthreshold at the top codes.} 530 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MN1
-W=4
+W=24
 L=2
-nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 N 280 80 240 80 {lab=sense}
-C {lab_pin.sym} 240 80 0 0 {name=p34 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 240 80 0 0 {name=p37 sig_type=std_logic lab=sense}
 N 320 50 320 20 {lab=n0}
-C {lab_pin.sym} 320 20 0 1 {name=p36 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 320 20 0 1 {name=p39 sig_type=std_logic lab=n0}
 N 320 110 320 150 {lab=vss}
-C {lab_pin.sym} 320 150 0 1 {name=p38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 150 0 1 {name=p41 sig_type=std_logic lab=vss}
 N 320 80 430 80 {lab=vss}
-C {lab_pin.sym} 430 80 0 1 {name=p40 sig_type=std_logic lab=vss}
-T {W=4 L=2: long for matching and low DIBL.
-W balances MP1 near sense = 0.2 V.} 530 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 430 80 0 1 {name=p43 sig_type=std_logic lab=vss}
+T {W=24 L=2 nf=2: enough leakage to discharge n0 within 3 ms at ss_cold.
+Long L for matching and low DIBL.
+The two fingers share the drain, so n0 carries half the junction area.} 530 60 0 0 0.2 0.2 {}
 C {capa.sym} 320 310 0 0 {name=CW1
 m=1
 value=0.84f
 footprint=1206
 device="ceramic capacitor"}
 N 320 280 320 260 {lab=vlatch}
-C {lab_pin.sym} 320 260 0 1 {name=p44 sig_type=std_logic lab=vlatch}
+C {lab_pin.sym} 320 260 0 1 {name=p47 sig_type=std_logic lab=vlatch}
 N 320 340 320 380 {lab=vss}
-C {lab_pin.sym} 320 380 0 1 {name=p46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 380 0 1 {name=p49 sig_type=std_logic lab=vss}
 T {MP1 well on vlatch, estimated} 530 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -150 0 0 {name=MP2
+W=1
+L=2
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1280 -150 1240 -150 {lab=bias}
+C {lab_pin.sym} 1240 -150 0 0 {name=p53 sig_type=std_logic lab=bias}
+N 1320 -180 1320 -210 {lab=trip}
+C {lab_pin.sym} 1320 -210 0 1 {name=p55 sig_type=std_logic lab=trip}
+N 1320 -120 1320 -80 {lab=trip}
+C {lab_pin.sym} 1320 -80 0 1 {name=p57 sig_type=std_logic lab=trip}
+N 1320 -150 1430 -150 {lab=trip}
+C {lab_pin.sym} 1430 -150 0 1 {name=p59 sig_type=std_logic lab=trip}
+T {W=1 L=2: dummy of MP1 with drain, source and body on trip.
+trip steps opposite to vlatch when the latch switches.
+Its gate charge cancels the kick that vlatch gives bias through MP1.} 1530 -170 0 0 0.2 0.2 {}
+C {capa.sym} 1320 80 0 0 {name=CW2
+m=1
+value=0.84f
+footprint=1206
+device="ceramic capacitor"}
+N 1320 50 1320 30 {lab=trip}
+C {lab_pin.sym} 1320 30 0 1 {name=p63 sig_type=std_logic lab=trip}
+N 1320 110 1320 150 {lab=vss}
+C {lab_pin.sym} 1320 150 0 1 {name=p65 sig_type=std_logic lab=vss}
+T {MP2 well on trip, estimated} 1530 70 0 0 0.2 0.2 {}
 T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
 The combined ngspice models have no n-well to substrate diode.} -40 460 0 0 0.2 0.2 {}

@@ -11,9 +11,9 @@ Four-stage level shifter along the taps
 C {ipin.sym} -40 -200 0 0 {name=p7 lab=n0}
 N -40 -200 20 -200 {lab=n0}
 C {lab_pin.sym} 20 -200 0 1 {name=p9 sig_type=std_logic lab=n0}
-C {iopin.sym} -40 -160 0 0 {name=p10 lab=t2}
-N -40 -160 20 -160 {lab=t2}
-C {lab_pin.sym} 20 -160 0 1 {name=p12 sig_type=std_logic lab=t2}
+C {iopin.sym} -40 -160 0 0 {name=p10 lab=vshift}
+N -40 -160 20 -160 {lab=vshift}
+C {lab_pin.sym} 20 -160 0 1 {name=p12 sig_type=std_logic lab=vshift}
 C {iopin.sym} -40 -120 0 0 {name=p13 lab=t3}
 N -40 -120 20 -120 {lab=t3}
 C {lab_pin.sym} 20 -120 0 1 {name=p15 sig_type=std_logic lab=t3}
@@ -38,12 +38,12 @@ spiceprefix=X
 }
 N 280 -150 240 -150 {lab=n0}
 C {lab_pin.sym} 240 -150 0 0 {name=p30 sig_type=std_logic lab=n0}
-N 320 -180 320 -210 {lab=t2}
-C {lab_pin.sym} 320 -210 0 1 {name=p32 sig_type=std_logic lab=t2}
+N 320 -180 320 -210 {lab=vshift}
+C {lab_pin.sym} 320 -210 0 1 {name=p32 sig_type=std_logic lab=vshift}
 N 320 -120 320 -80 {lab=b1}
 C {lab_pin.sym} 320 -80 0 1 {name=p34 sig_type=std_logic lab=b1}
-N 320 -150 430 -150 {lab=t2}
-C {lab_pin.sym} 430 -150 0 1 {name=p36 sig_type=std_logic lab=t2}
+N 320 -150 430 -150 {lab=vshift}
+C {lab_pin.sym} 430 -150 0 1 {name=p36 sig_type=std_logic lab=vshift}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MN1
 W=0.5
 L=1
@@ -64,8 +64,8 @@ m=1
 value=0.45f
 footprint=1206
 device="ceramic capacitor"}
-N 320 280 320 260 {lab=t2}
-C {lab_pin.sym} 320 260 0 1 {name=p48 sig_type=std_logic lab=t2}
+N 320 280 320 260 {lab=vshift}
+C {lab_pin.sym} 320 260 0 1 {name=p48 sig_type=std_logic lab=vshift}
 N 320 340 320 380 {lab=vss}
 C {lab_pin.sym} 320 380 0 1 {name=p50 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -150 0 0 {name=MP2
@@ -189,6 +189,10 @@ T {MP1..MP4 W=0.5 L=1: idles one tap step off,
 far below 1% of the tap string current} 1660 -170 0 0 0.2 0.2 {}
 T {MN1..MN4 W=0.5 L=1: long to keep idle leakage in fA.
 The tap current sets the speed.} 1660 60 0 0 0.2 0.2 {}
-T {CW1..CW4: well on its tap, estimated} 1660 300 0 0 0.2 0.2 {}
+T {MP1 runs from vshift, a latch output of its own held stiff.
+It sees the slow edge of n0 and conducts through for milliseconds,
+which would drain a tap at the slow corner.} 1660 -340 0 0 0.2 0.2 {}
+T {CW1: MP1 well on vshift, estimated
+CW2..CW4: well on its tap, estimated} 1660 300 0 0 0.2 0.2 {}
 T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
 The combined ngspice models have no n-well to substrate diode.} -40 460 0 0 0.2 0.2 {}

@@ -9,31 +9,39 @@ dipped while the core slept. No bandgap or bias circuit runs.
 
 ## 1. Design
 
-The rail is divided by a 5-bit trimmable string of off-state PMOS units.
-The selected tap (`sense`) drives a leakage-mode common-source stage, an
-`nfet_01v8` against an off-state `pfet_01v8` load whose gate sits 0.4 of the
-rail below its source (`bias`, a node of the same string). The stage's own
-switching point is the threshold. Four level-shifting inverters lift the
-decision toward the rail, and the restorer makes a full-swing flag and takes
-the clear. The latch inverter drives the top of an off-state PMOS tap string
-that supplies the input stage and the shifting inverters, so a trip removes
-their supply and the macro latches, drawing only leakage until a clear
-arrives.
+The rail is divided by a 5-bit trimmable string of 162 off-state
+`pfet_01v8_lvt` units. The selected tap (`sense`) drives a leakage-mode
+common-source stage, an `nfet_01v8` against an off-state `pfet_01v8` load
+whose gate (`bias`, a node of the same string at 0.55 of the rail) sits 0.45
+of the rail below its source. The stage's own switching point is the
+threshold, so no reference or bias circuit runs. Four inverters lift the
+decision to the rail, and the restorer makes a full-swing flag and takes the
+clear. The latch inverter drives `vlatch`, which sources the input stage and
+tops an off-state PMOS tap string that supplies the last three inverters
+(taps t3 to t5), and a second latch inverter drives `vshift`, the supply of
+the first inverter. A trip removes every stage's supply,
+so the macro latches and draws only leakage until a clear arrives.
+
+MIM capacitors from the divider's nodes to `vdd`, and from the tap string's
+nodes to `vlatch`, hold every node on its ratio during a rail step, because
+the strings' own time constants reach 100 ms at the slow cold corner. A
+dummy of the input load on `trip` cancels the charge that the load's gate
+takes when `vlatch` switches.
 
 The block diagram is shown below.
 
 ```
             vdd
              |
-   +---------+----------+        +-----------------------------------------------+
-   | brw_divider         | sense  | brw_core                                      |
-   | 162 lvt units,      |------->| brw_input --n0--> brw_shifter --b4--+         |
-   | 5-level NMOS tree   | bias   |   (load from vlatch)  (taps t2..t5) |         |
-   | MIM ratio caps      |------->|      ^                    ^         v         |
-   +---------------------+        |      |  vlatch, t2..t5    |   brw_restorer ---+--> flag
-     ^ trim4..trim0               |   brw_latch <--- trip ----+------ (NOR, clear) |
-                                  +------------------------------------^----------+
-                                                                       clear
+   +---------+----------+        +-------------------------------------------------+
+   | brw_divider         | sense  | brw_core                                        |
+   | 162 lvt units,      |------->| brw_input --n0--> brw_shifter --b4--+           |
+   | 5-level NMOS tree,  | bias   |  (load on vlatch)  (vshift, t3..t5) |           |
+   | MIM ratio caps      |------->|        ^                 ^          v           |
+   +---------------------+        |        | vlatch  vshift, t3..t5  brw_restorer --+--> flag
+     ^ trim4..trim0               |   brw_latch <----- trip -+---- (NOR, clear)     |
+                                  +---------------------------------------^---------+
+                                                                          clear
 ```
 
 The pins are listed in the following table.
@@ -45,6 +53,14 @@ The pins are listed in the following table.
 | `trim4`..`trim0` | input | `vss` or `vdd`, static | trim code, a higher code gives a higher trip |
 | `clear` | input | `vss` or `vdd` | high clears the flag, held for at least 5 ms |
 | `flag` | output | `vss` or `vdd` | high once the rail has fallen below the trip since the last clear, and after power-up |
+
+The leaf cells are xschem schematics in `xschem/`, and `brw_core` and
+`bootrailwatch` are SPICE in `spice/`. The leaves' ports follow the plan,
+adapted to the threshold form chosen: `brw_input` takes `vlatch`, `trip`
+and `bias` in place of tap t1, `brw_shifter` takes `vshift` in place of t2,
+`brw_latch` gives `vlatch`, `vshift` and t3 to t5, and `brw_divider` gives
+`bias` beside `sense`. The reasons are in the design
+notes (`doc/failures.rst`).
 
 ## 2. Results
 
