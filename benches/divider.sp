@@ -5,101 +5,72 @@
 
 .include ../spice/bootrailwatch.spice
 
-* fixture
-vsupply supply 0 dc {vdd}
-rsupply supply vdd 1
-vclear  clearsource 0 dc {vdd}
-rclear  clearsource clear 1k
-vtrim4  trimsource4 0 dc 0
-rtrim4  trimsource4 trim4 1k
-vtrim3  trimsource3 0 dc 0
-rtrim3  trimsource3 trim3 1k
-vtrim2  trimsource2 0 dc 0
-rtrim2  trimsource2 trim2 1k
-vtrim1  trimsource1 0 dc 0
-rtrim1  trimsource1 trim1 1k
-vtrim0  trimsource0 0 dc 0
-rtrim0  trimsource0 trim0 1k
+* fixture: each trim pin reaches the rail or ground through 1 kohm, the
+* other resistor being open, so that a set bit follows the swept rail
+vsupply    supply 0 dc {vdd}
+rsupply    supply vdd 1
+rclear     supply clear 1k
+rtrimhigh4 supply trim4 1e15
+rtrimlow4  trim4 0 1k
+rtrimhigh3 supply trim3 1e15
+rtrimlow3  trim3 0 1k
+rtrimhigh2 supply trim2 1e15
+rtrimlow2  trim2 0 1k
+rtrimhigh1 supply trim1 1e15
+rtrimlow1  trim1 0 1k
+rtrimhigh0 supply trim0 1e15
+rtrimlow0  trim0 0 1k
 
 xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch
 xload  flag 0 0 vdd vdd flagload sky130_fd_sc_hd__inv_2
 cload  flag 0 20f
 
 .control
-* At ss_cold a plain operating point can fail and fall back to a transient
-* one, which leaves the chain half switched, so Newton gets more room.
-option itl1=500 gminsteps=50 srcsteps=50
+* Each code's rail falls in a DC sweep of 2 mV steps, every point starting
+* from the one above, because separate operating points at ss_cold and sf
+* can fail over to ngspice's transient operating point, which is slow and
+* once hung. b1 switches within a step, so the interpolated trip is good to
+* about 1 mV. The chain has switched where b1, the first inverter's output,
+* rises above half of vlatch, which is the rail while clear holds the latch
+* armed.
+let step    = 2e-3
+let trips   = vector(32)
+let outside = 0
 
-* The chain has switched where b1, the first inverter's output, rises above
-* half of vlatch, which is the rail while clear holds the latch armed.
-let low       = 0.9
-let high      = 2.4
-let tolerance = 0.5e-3
-let trips     = vector(32)
-let outside   = 0
-
-* Code 0 searches the whole window, and every later code from 80 mV below
-* to 120 mV above the trip of the code before. That holds a step of either
-* sign and keeps the operating points near 320 a corner, because each one
-* may fail over to ngspice's slow transient operating point at the cold and
-* sf corners.
+* Code 0 sweeps 1.7 to 1.0 V, and every later code from 80 mV above to
+* 40 mV below the trip of the code before, which holds a step of either
+* sign.
 let code = 0
 while code < 32
+  let high = 1.7
+  let low = 1.0
   if code > 0
-    let low = trips[code - 1] - 0.08
-    let high = trips[code - 1] + 0.12
+    let high = trips[code - 1] + 0.08
+    let low = trips[code - 1] - 0.04
   end
 
-  * window ends
-  let rail = high
-  let ends = 0
-  while ends < 2
-    let bit = 0
-    while bit < 5
-      let level = rail * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-      alter vtrim$&bit dc = $&level
-      let bit = bit + 1
-    end
-    alter vsupply dc = $&rail
-    alter vclear dc = $&rail
-    op
-    let good = v(xmacro.xcore.xshifter.b1) lt v(xmacro.xcore.vlatch) / 2
-    if ends = 0
-      if good = 0
-        let outside = outside + 1
-      end
-      let rail = low
-    else
-      if good = 1
-        let outside = outside + 1
-      end
-    end
-    destroy all
-    let ends = ends + 1
+  let bit = 0
+  while bit < 5
+    let weight = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    let upper = 1e15 - weight * (1e15 - 1e3)
+    let lower = 1e3 + weight * (1e15 - 1e3)
+    alter rtrimhigh$&bit = $&upper
+    alter rtrimlow$&bit = $&lower
+    let bit = bit + 1
   end
 
-  * bisection
-  let lower = low
-  let upper = high
-  while upper - lower > tolerance
-    let rail = (lower + upper) / 2
-    let bit = 0
-    while bit < 5
-      let level = rail * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-      alter vtrim$&bit dc = $&level
-      let bit = bit + 1
-    end
-    alter vsupply dc = $&rail
-    alter vclear dc = $&rail
-    op
-    if v(xmacro.xcore.xshifter.b1) < v(xmacro.xcore.vlatch) / 2
-      let upper = rail
-    else
-      let lower = rail
-    end
-    destroy all
+  dc vsupply $&high $&low -$&step
+  let margin = v(xmacro.xcore.xshifter.b1) - v(xmacro.xcore.vlatch) / 2
+  let last = length(margin) - 1
+  if margin[0] gt 0
+    let outside = outside + 1
   end
-  let trips[code] = (lower + upper) / 2
+  if margin[last] lt 0
+    let outside = outside + 1
+  end
+  meas dc crossing when margin=0 rise=1
+  let trips[code] = crossing
+  destroy all
   let code = code + 1
 end
 

@@ -96,9 +96,8 @@ its trips agreed with the bisection within 4 mV (1.4645 against 1.4640 V
 at code 10, 1.5294 against 1.5310 V at code 13). Once the later inverters
 ran from taps that sag together while they switch, their DC solution near
 the trip was no longer unique, so the bench now takes the rail at which
-``b1``, the first inverter's output, rises above half of ``vlatch``. Each
-bisection point starts from the solution at the upper bound, so the trip
-found is that of a falling rail.
+``b1``, the first inverter's output, rises above half of ``vlatch``. The
+search method is given in entry 13.
 
 6. Corner spread and the trim range
 ===================================
@@ -232,3 +231,25 @@ removed the second solution there (standalone operating points at sf, code
 ``trip`` like the first, whose output ``vshift`` supplies the first shifting
 inverter alone. Its crowbar current no longer touches the load's source,
 and every stage is still cut off by a trip.
+
+13. Operating points at the cold and sf corners
+===============================================
+
+The ``divider`` bench first bisected each code's trip with separate
+operating points. At ss_cold and sf up to 89 of about 900 points failed
+Newton, gmin stepping and source stepping, and ngspice fell back to a
+transient operating point of 10 us, which cannot settle strings whose time
+constants reach seconds, so some decisions were wrong (steps of -77 and
++98 mV at ss_cold, first circuit). Two runs stopped altogether: ngspice
+sat in the transient fallback for over ten minutes, at sf in one revision
+and at ss_cold, code 7, 1.3557 V, in another. The fallback could not be
+made safe, since a longer or coarser transient gave wrong trips at every
+other code (standalone ``divider`` at ss_cold).
+
+Fix: each code's rail now falls in one DC sweep of 2 mV steps, every point
+starting from the one above, over a window from 80 mV above to 40 mV below
+the trip of the code before. Only the first point of each sweep is a fresh
+operating point. The trip is interpolated between the two points where
+``b1`` switches, so it is good to about 1 mV and a step to about 2 mV.
+A corner takes 2.5 minutes at tt and 5 to 6 minutes at ss_cold and sf
+(standalone ``divider``), and no run has stopped since.

@@ -64,7 +64,37 @@ notes (`doc/failures.rst`).
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet),
+from the `signoff run` of this revision on 2026-12-20, and gives the worst
+value over the specification's corners (tt, ss_cold, ff_hot, sf, fs) and
+the 20 mismatch samples where a row has them. The results are summarised
+in the following table.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `iq_typical` | at most 100 nA | 3.97 nA | tt | met |
+| `iq_fast_hot` (stretch) | at most 300 nA | 362 nA | ff_hot | missed, gates nothing |
+| `trim_step` | at most 25 mV | 33.0 mV | ss_cold (30.9 mV at sf; 21.0 at tt, 25.0 at ff_hot) | missed, pending |
+| `trim_monotonic` | at least 0 mV | 5.0 mV | ss_cold | met |
+| `untrimmed_code` | 1 to 30 | 2 to 30 | sf, fs | met |
+| `untrimmed_code_mismatch` | 1 to 30 | 8 to 15 | tt, 20 samples | met |
+| `trip_trimmed` | 1.42 to 1.48 V | 1.455 to 1.472 V | all corners, 27 C | met on the schematic; the extracted core is pending |
+| `trip_over_temperature` | 1.33 to 1.57 V | 1.434 to 1.502 V | 0 and 70 C | met |
+| `trip_over_temperature_stretch` | 1.40 to 1.50 V | 1.502 V | fs, 70 C | missed by 2 mV, gates nothing |
+| `dip_sets_flag` | at most 3 ms | 1.44 ms | ss_cold | met |
+| `no_false_set` | at most 0.18 V | 7 nV | ff_hot | met |
+| `flag_holds` | at least 1.62 V | 1.80 V | sf | met |
+| `ramp_sets_flag` | at least 1.62 V | 1.80 V | tt | met |
+| `function_typical` | 0 errors | 0 | tt | met |
+| `function_every_corner` | 0 errors | 0 | every corner | met |
+| `model_agreement` | at most 15 mV | no figure | | no model yet, pending |
+
+The threshold form is the load's gate held 0.45 of the rail below its
+source. Its trip at tt moves -9 mV at 0 C and +23 mV at 70 C with the
+27 C code held (`make form`, ideal sense ratio). The whole-circuit sequence
+at tt (`make`) prints the trim code, the trip and each flag level. The
+whole of `.ci/run`, sign-off and faults included, took TIME_CI on the
+8-core machine of 2026-12-20.
 
 ## 3. Set-up
 
