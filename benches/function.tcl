@@ -5,8 +5,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
 package require brw_bench 1.0
 
-set code [dict get [::brw::bench::trimCode] code]
-::brw::bench::figure code $code
+set code [::brw::bench::trimmedCode]
 
 # ----------------------------------------------------------------------------
 # Sequence

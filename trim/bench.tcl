@@ -130,6 +130,13 @@ proc ::brw::bench::trimCode {} {
     return $result
 }
 
+# The 27 C code, printed as a figure of the bench.
+proc ::brw::bench::trimmedCode {} {
+    set code [dict get [trimCode] code]
+    figure code $code
+    return $code
+}
+
 # Falling trip at one code, at the temperature that the header sets.
 proc ::brw::bench::tripAt {code {name bisect} args} {
     variable window
