@@ -23,23 +23,23 @@ proc readCase {name} {
 # ----------------------------------------------------------------------------
 
 test bench-value-known-answer {A printed value is read back exactly} -body {
-    ::brw::bench::value [readCase ngspice_measures.log] set_time
+    ::brw::bench::value [readCase ngspice_measures.txt] set_time
 } -result 2.4273e-03
 
 test bench-value-second-name {The name that follows is not taken for an earlier one} -body {
-    ::brw::bench::value [readCase ngspice_measures.log] recover_flag_min_v
+    ::brw::bench::value [readCase ngspice_measures.txt] recover_flag_min_v
 } -result 1.799867e+00
 
 test bench-value-missing {A measure that ngspice did not print is an error} -body {
-    ::brw::bench::value [readCase ngspice_measures.log] lowrail_flag_peak_v
+    ::brw::bench::value [readCase ngspice_measures.txt] lowrail_flag_peak_v
 } -returnCodes error -match glob -result {no value of lowrail_flag_peak_v*}
 
 test bench-value-garbled {A value that is not a number is an error} -body {
-    ::brw::bench::value [readCase ngspice_measures.log] armed_flag_v
+    ::brw::bench::value [readCase ngspice_measures.txt] armed_flag_v
 } -returnCodes error -match glob -result {no value of armed_flag_v*}
 
 test bench-value-failed-measure {A failed measure gives no value, not an old one} -body {
-    ::brw::bench::valueOrNone [readCase ngspice_failed_measure.log] set_time
+    ::brw::bench::valueOrNone [readCase ngspice_failed_measure.txt] set_time
 } -result {}
 
 # ----------------------------------------------------------------------------
