@@ -122,7 +122,7 @@ came and the dip went unseen.
 Fix: every divider node carries a MIM capacitor to ``vdd`` of
 C_well k / (1 - k), with k the node's ratio, which makes it follow a rail
 step at once. Nodes whose capacitor would be under 2 fF are left bare,
-because the smallest MIM capacitor (1 um square) is 2.6 fF, so 105 of the
+because the smallest MIM capacitor (1 um square) is 2.6 fF, so 101 of the
 162 nodes are compensated. The same is done on the latch's tap string
 toward ``vlatch`` (13 of 19 nodes), whose MOS decoupling caps are removed
 because they held the taps low while the latch released. With the fix the
@@ -147,6 +147,7 @@ Attempt  Change                                                 Dip to flag     
          nfet 24 um in two fingers                                              (2.38 ms standalone, typical passives)
 5        dummy load on ``trip`` (entry 10), first inverter on   1.77 ms         standalone ``events`` with the
          ``vlatch`` (entry 11)                                                  sign-off header of ss_cold
+6        first inverter on its own latch output (entry 12)      1.44 ms         ``signoff run``, final circuit
 =======  =====================================================  ==============  ======================================
 
 The first attempt was fast only because the uncompensated divider left
