@@ -42,6 +42,14 @@ test bench-value-failed-measure {A failed measure gives no value, not an old one
     ::brw::bench::valueOrNone [readCase ngspice_failed_measure.txt] set_time
 } -result {}
 
+test bench-fault-failed-measure {A failed measure is no simulator fault} -body {
+    ::brw::bench::spiceFault [readCase ngspice_failed_measure.txt]
+} -result {}
+
+test bench-fault-timestep {A collapsed timestep is a simulator fault} -body {
+    ::brw::bench::spiceFault [readCase ngspice_timestep.txt]
+} -match glob -result {doAnalyses: TRAN:  Timestep too small*}
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------

@@ -172,15 +172,25 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
     set channel [open $log r]
     set output [read $channel]
     close $channel
-    # A failed measure is reported by its missing value, not here.
-    if {[regexp -line {^\s*(Error|ERROR|Fatal)(?!: measure).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $output bad]} {
-        error "ngspice: [string trim $bad] in $log"
+    set bad [spiceFault $output]
+    if {$bad ne {}} {
+        error "ngspice: $bad in $log"
     }
     if {![regexp {Doing analysis at TEMP = (\S+)} $output -> temperature]
             || abs($temperature - [setting temp]) > 0.01} {
         error "the transient of $name did not run at [setting temp] C, see $log"
     }
     return $output
+}
+
+# The first line of an ngspice log that makes its results worthless, or {}.
+# A failed measure is reported by its missing value, not here.
+proc ::brw::bench::spiceFault {output} {
+    set pattern {^\s*(Error|ERROR|Fatal)(?!: measure).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*}
+    if {[regexp -line $pattern $output bad]} {
+        return [string trim $bad]
+    }
+    return {}
 }
 
 # One value printed by a measure or print line, or an error. Tcl reads nan

@@ -8,6 +8,8 @@
 # vtrim0..vtrim4 and the load on flag. Commands arrive on stdin and replies leave on stdout.
 
 package require Tcl 8.6
+lappend auto_path [file dirname [file normalize [info script]]]
+package require brw_bench 1.0
 
 set deck    [lindex $argv 0]
 set logFile [lindex $argv 1]
@@ -47,15 +49,16 @@ proc spice {command} {
         }
         append output $line \n
     }
-    if {[regexp -line {^\s*(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*} $output bad]} {
-        fail "ngspice: [string trim $bad]"
+    set bad [::brw::bench::spiceFault $output]
+    if {$bad ne {}} {
+        fail "ngspice: $bad"
     }
     return $output
 }
 
 proc value {output name} {
-    set form {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> number] || ![regexp $form $number]} {
+    set number [::brw::bench::valueOrNone $output $name]
+    if {$number eq {}} {
         fail "no value of $name in ngspice output"
     }
     return $number

@@ -647,8 +647,8 @@ N 1920 -120 1920 -80 {lab=vshift}
 C {lab_pin.sym} 1920 -80 0 1 {name=p502 sig_type=std_logic lab=vshift}
 N 1920 -150 2030 -150 {lab=vdd}
 C {lab_pin.sym} 2030 -150 0 1 {name=p503 sig_type=std_logic lab=vdd}
-T {MPS, MNS: second latch inverter for the first shifting
-inverter alone. That inverter conducts through while n0
+T {MPS W=10 L=0.15, MNS W=1 L=0.5, as MPL and MNL: second latch
+inverter for the first shifting inverter alone. That inverter conducts through while n0
 crosses mid-rail, and on vlatch its current would droop
 the load's source and feed back into n0} 2130 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 80 0 0 {name=MNS
