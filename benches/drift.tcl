@@ -7,5 +7,4 @@ package require brw_bench 1.0
 
 set code [::brw::bench::trimmedCode]
 
-set temperature [::brw::bench::setting temp]
-::brw::bench::figure trip_v [format %.4f [::brw::bench::tripAt $code bisect -temp $temperature]]
+::brw::bench::figure trip_v [format %.4f [::brw::bench::slowTrip $code]]

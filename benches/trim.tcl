@@ -10,4 +10,4 @@ set code [dict get $search code]
 ::brw::bench::figure code $code
 ::brw::bench::figure tie [dict get $search tie]
 
-::brw::bench::figure trip_v [format %.4f [::brw::bench::tripAt $code bisect -temp [::brw::bench::setting temp]]]
+::brw::bench::figure trip_v [format %.4f [::brw::bench::slowTrip $code]]

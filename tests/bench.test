@@ -10,6 +10,13 @@ set testDirectory [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $testDirectory] trim]
 package require brw_bench 1.0
 
+proc withinTolerance {expected actual} {
+    lassign $expected target tolerance
+    return [expr {[string is double -strict $actual]
+                  && abs($actual - $target) <= $tolerance}]
+}
+::tcltest::customMatch within withinTolerance
+
 proc readCase {name} {
     global testDirectory
     set channel [open [file join $testDirectory cases $name]]
@@ -80,6 +87,59 @@ test bench-deck-fixture {Trim and clear pass through 1 kohm and the rail through
     list [lsearch -inline -glob $lines {rsupply *}] [lsearch -inline -glob $lines {rclear *}] \
         [lsearch -inline -glob $lines {rtrim3 *}]
 } -result {{rsupply supply vdd 1} {rclear clearsource clear 1k} {rtrim3 trimsource3 trim3 1k}}
+
+# ----------------------------------------------------------------------------
+# Armed start and transient line
+# ----------------------------------------------------------------------------
+
+test bench-armed-points {Power-up in 100 us, then a 5 ms clear at the rail with 1 ns edges} -body {
+    set start [::brw::bench::armed 1.62]
+    list [dict get $start supply] [dict get $start clear] [format %.9f [dict get $start end]]
+} -result {{0 0 0.0001 1.62} {0 0 0.0001 0 0.000100001 1.62 0.005100001 1.62 0.005100002 0} 0.005100002}
+
+test bench-tran-line {The transient line carries the largest step} -body {
+    list [::brw::bench::tran 5m] [::brw::bench::tran 0.7 200e-6]
+} -result {{tran 10u 5m 0 50e-6} {tran 10u 0.7 0 200e-6}}
+
+# ----------------------------------------------------------------------------
+# Slow falling trip
+# ----------------------------------------------------------------------------
+
+# Runs the slow ramp on stub cells whose flag crosses half the rail where
+# the rail equals the trip given.
+proc stubTrip {trip} {
+    global testDirectory
+    close [file tempfile folder slow_trip]
+    file delete $folder
+    file mkdir $folder
+    set header [::tcltest::makeFile ".temp 27\n.param stubtrip=$trip" stub_header.spice $folder]
+    array set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) [file join $testDirectory cases slow_trip_cells.spice]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_TEMP) 27
+    try {
+        return [::brw::bench::slowTrip 0]
+    } finally {
+        file delete -force $folder
+        foreach name [array names ::env SIGNOFF_*] {
+            unset ::env($name)
+        }
+        array set ::env [array get saved]
+    }
+}
+
+test bench-slow-trip-known {A trip at 1.4321 V is read within 0.2 mV} -body {
+    stubTrip 1.4321
+} -match within -result {1.4321 0.0002}
+
+test bench-slow-trip-above {A flag set at the top of the ramp is an error} -body {
+    stubTrip 1.85
+} -returnCodes error -result {flag set after the clear at 1.80 V, trip is above the window}
+
+test bench-slow-trip-below {A flag still clear at the floor is an error} -body {
+    stubTrip 1.05
+} -returnCodes error -result {flag clear at 1.10 V, trip is below the window}
 
 test bench-setting-missing {A missing environment setting is an error} -body {
     unset -nocomplain ::env(SIGNOFF_NOSUCH)

@@ -43,6 +43,10 @@ close $file
 # Flag model
 # ----------------------------------------------------------------------------
 
+# The flag comes up set at power-up. A clear leaves it as the listed reads
+# or trips give it at the rail of the moment, and a later fall of the rail
+# below the code's trip sets it again.
+
 # A listed read sequence is consumed one entry per clear, and its last entry
 # repeats once the list runs out.
 proc reading {code rail} {
@@ -60,6 +64,16 @@ proc reading {code rail} {
     return [expr {$code in $setCodes}]
 }
 
+proc fallSets {code rail} {
+    global trips
+    return [expr {[dict exists $trips $code] && $rail < [dict get $trips $code]}]
+}
+
+proc seconds {words} {
+    set value [lindex $words 1]
+    return [expr {[llength $words] == 2 && [string is double -strict $value] && $value > 0}]
+}
+
 # ----------------------------------------------------------------------------
 # Command loop
 # ----------------------------------------------------------------------------
@@ -71,7 +85,7 @@ if {$logFile ne ""} {
 }
 
 set code  0
-set rail  1.8
+set rail  {}
 set latch 0
 set count [dict create]
 
@@ -91,7 +105,13 @@ while {[gets stdin line] >= 0} {
     switch -exact -- $command {
         rail {
             if {[llength $words] == 2 && [string is double -strict [lindex $words 1]]} {
+                if {$rail eq {}} {
+                    set latch 1
+                }
                 set rail [lindex $words 1]
+                if {[fallSets $code $rail]} {
+                    set latch 1
+                }
                 set answer ok
             } else {
                 set answer "error bad rail"
@@ -108,11 +128,21 @@ while {[gets stdin line] >= 0} {
             }
         }
         clear {
-            set latch [reading $code $rail]
-            set answer ok
+            if {![seconds $words]} {
+                set answer "error bad clear"
+            } elseif {$rail eq {}} {
+                set answer "error clear before the rail is up"
+            } else {
+                set latch [reading $code $rail]
+                set answer ok
+            }
         }
         flag {
-            set answer "flag $latch"
+            if {[seconds $words]} {
+                set answer "flag $latch"
+            } else {
+                set answer "error bad flag"
+            }
         }
         bye {
             exit 0

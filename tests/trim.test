@@ -52,6 +52,23 @@ proc runBisect {caseName args} {
     }
 }
 
+# The commands that the procedure sent, read back from the fake tester's log.
+proc sentLines {caseName procedure args} {
+    close [file tempfile logFile $caseName.log]
+    try {
+        set chan [startTester $caseName $logFile]
+        try {
+            set result [::brw::trim::$procedure $chan {*}$args]
+        } finally {
+            stopTester $chan
+        }
+        set lines [split [string trim [::tcltest::viewFile $logFile]] \n]
+    } finally {
+        file delete $logFile
+    }
+    return [list $result [lsearch -all -inline -not -exact $lines bye]]
+}
+
 proc withinTolerance {expected actual} {
     lassign $expected target tolerance
     return [expr {[string is double -strict $actual]
@@ -67,20 +84,42 @@ test search-known-answer {Trip between codes 13 and 14 gives 14} -body {
     runSearch known_answer
 } -result {code 14 tie 0 probes 9}
 
-test search-probe-order {Rail first, end codes next, then the bisection} -setup {
-    close [file tempfile logFile probe_order.log]
-} -body {
-    set chan [startTester probe_order $logFile]
-    try {
-        set code [::brw::trim::search $chan]
-    } finally {
-        stopTester $chan
-    }
-    set lines [split [string trim [::tcltest::viewFile $logFile]] \n]
+test search-probe-order {Rail first, end codes next, then the bisection} -body {
+    lassign [sentLines probe_order search] code lines
     list $code [lindex $lines 0] [lsearch -all -inline -glob $lines {code *}]
-} -cleanup {
-    file delete $logFile
 } -result {6 {rail 1.45} {{code 0} {code 31} {code 15} {code 7} {code 3} {code 5} {code 6} {code 6} {code 5}}}
+
+test search-probe-words {Each probe sets the code, clears for 5 ms and reads after 5 ms} -body {
+    lassign [sentLines probe_order search] code lines
+    lrange $lines 0 6
+} -result {{rail 1.45} {code 0} {clear 5e-3} {flag 5e-3} {code 31} {clear 5e-3} {flag 5e-3}}
+
+test search-clear-and-wait {The clear width and the wait given are sent} -body {
+    lassign [sentLines probe_order search -clear 2e-3 -wait 0.5e-3] code lines
+    list $code [lsort -unique [lsearch -all -inline -glob $lines {clear *}]] \
+        [lsort -unique [lsearch -all -inline -glob $lines {flag *}]]
+} -result {6 {{clear 2e-3}} {{flag 0.5e-3}}}
+
+test search-held-rail {The rail given is held through the search} -body {
+    lassign [sentLines probe_order search -rail 1.5] code lines
+    lsearch -all -inline -glob $lines {rail *}
+} -result {{rail 1.5}}
+
+test search-clear-zero {A clear of no width is refused before any command} -body {
+    sentLines probe_order search -clear 0
+} -returnCodes error -result {-clear must be a time in seconds above zero}
+
+test search-wait-word {A wait that is not a number is refused} -body {
+    sentLines probe_order search -wait soon
+} -returnCodes error -result {-wait must be a time in seconds above zero}
+
+test search-unknown-option {An option of the bisection is refused by the search} -body {
+    sentLines probe_order search -tolerance 0.001
+} -returnCodes error -result {unknown option "-tolerance", must be -rail, -clear, -wait}
+
+test search-option-no-value {An option without a value is refused} -body {
+    sentLines probe_order search -clear
+} -returnCodes error -result {option "-clear" has no value}
 
 test search-tie-lower-code-reads-set-late {Code 13 reads clear then set, 14 is reported} -body {
     runSearch tie_lower_code
@@ -100,23 +139,27 @@ test search-wrong-word {A different reply word stops the search} -body {
 
 test search-extra-word {An extra reply word stops the search} -body {
     runSearch extra_word
-} -returnCodes error -result {tester replied "flag 1 1" to "flag", expected "flag 0" or "flag 1"}
+} -returnCodes error -result {tester replied "flag 1 1" to "flag 5e-3", expected "flag 0" or "flag 1"}
 
 test search-flag-value-word {A flag value that is a word stops the search} -body {
     runSearch flag_value_word
-} -returnCodes error -result {tester replied "flag maybe" to "flag", expected "flag 0" or "flag 1"}
+} -returnCodes error -result {tester replied "flag maybe" to "flag 5e-3", expected "flag 0" or "flag 1"}
 
 test search-flag-value-two {A flag value of 2 stops the search} -body {
     runSearch flag_value_two
-} -returnCodes error -result {tester replied "flag 2" to "flag", expected "flag 0" or "flag 1"}
+} -returnCodes error -result {tester replied "flag 2" to "flag 5e-3", expected "flag 0" or "flag 1"}
 
 test search-empty-reply {An empty reply line stops the search} -body {
     runSearch empty_reply
-} -returnCodes error -result {tester replied "" to "clear", expected "ok"}
+} -returnCodes error -result {tester replied "" to "clear 5e-3", expected "ok"}
+
+test search-clear-refused {A tester that refuses the clear stops the search} -body {
+    runSearch clear_refused
+} -returnCodes error -result {tester replied "error bad clear" to "clear 5e-3", expected "ok"}
 
 test search-end-of-file {End of file stops the search} -body {
     runSearch end_of_file
-} -returnCodes error -result {tester closed the channel after "flag"}
+} -returnCodes error -result {tester closed the channel after "flag 5e-3"}
 
 test search-no-code-sets {Code 31 reading clear is an error} -body {
     runSearch no_code_sets
@@ -145,5 +188,19 @@ test bisect-trip-above-window {Flag set at the high end is an error} -body {
 test bisect-trip-below-window {Flag clear at the low end is an error} -body {
     runBisect bisect_trip_below_window 14 1.40 1.50
 } -returnCodes error -result {flag clear at 1.40 V, trip is below the window}
+
+test bisect-probe-words {Each probe arms at 1.8 V, clears, steps the rail and reads} -body {
+    lassign [sentLines bisect_known_trip bisect 14 1.40 1.50 -wait 3e-3] trip lines
+    lrange $lines 0 8
+} -result {{code 14} {rail 1.8} {clear 5e-3} {rail 1.50} {flag 3e-3} {rail 1.8} {clear 5e-3} {rail 1.40} {flag 3e-3}}
+
+test bisect-arming-rail {The arming rail and the clear width given are sent} -body {
+    lassign [sentLines bisect_known_trip bisect 14 1.40 1.50 -arm 1.62 -clear 1e-3] trip lines
+    list [lsort -unique [lsearch -all -inline -glob $lines {clear *}]] [lrange $lines 1 3]
+} -result {{{clear 1e-3}} {{rail 1.62} {clear 1e-3} {rail 1.50}}}
+
+test bisect-wait-negative {A negative wait is refused} -body {
+    runBisect bisect_known_trip 14 1.40 1.50 -wait -3e-3
+} -returnCodes error -result {-wait must be a time in seconds above zero}
 
 cleanupTests

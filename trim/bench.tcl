@@ -18,11 +18,21 @@ namespace eval ::brw::bench {
         loadFarads 20f
     }
 
-    # trim search and trip bisection
-    variable trimRail  1.45
-    variable trimTemp  27
-    variable window    {1.10 1.80}
-    variable tolerance 0.001
+    # power-up, clear and trip measurement
+    variable ramp       100e-6
+    variable clearWidth 5e-3
+    variable trimTemp   27
+    variable window     {1.10 1.80}
+    variable fallRate   1.0
+    variable maxStep    50e-6
+    variable rampStep   200e-6
+    variable stepWait   3e-3
+    variable tolerance  0.001
+
+    # The step probe's window starts at the dip of the specification. A far
+    # deeper step sets the flag later at the slow cold corner, because the
+    # input stage's current falls with the rail, so 1.10 V can read clear.
+    variable stepWindow {1.25 1.80}
 
     variable numberForm {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -102,11 +112,15 @@ proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
 # Trim tester
 # ----------------------------------------------------------------------------
 
-proc ::brw::bench::openTester {name args} {
+# The tester runs at the temperature given, and sets it in its own deck only
+# where the header's temperature differs.
+proc ::brw::bench::openTester {name temperature} {
     variable root
     set folder [folder]
-    set path [deck $folder/$name.spice "trim probes" {0 1.8} {0 1.8} 0]
-    set command [list | [info nameofexecutable] $root/trim/tester.tcl $path $folder/$name.log {*}$args 2>@1]
+    set path [deck $folder/$name.spice "trim probes" {0 0} {0 0} 0]
+    set override [expr {abs($temperature - [setting temp]) > 0.01}]
+    set command [list | [info nameofexecutable] $root/trim/tester.tcl $path $folder/$name.log \
+        -temp $temperature -settemp $override 2>@1]
     set channel [open $command r+]
     fconfigure $channel -buffering line
     return $channel
@@ -117,13 +131,12 @@ proc ::brw::bench::closeTester {channel} {
     close $channel
 }
 
-# The production search at 1.45 V and 27 C, whatever the corner's temperature.
+# The production search at 27 C, whatever the corner's temperature.
 proc ::brw::bench::trimCode {} {
-    variable trimRail
     variable trimTemp
-    set tester [openTester trim -temp $trimTemp]
+    set tester [openTester trim $trimTemp]
     try {
-        set result [::brw::trim::searchDict $tester -rail $trimRail]
+        set result [::brw::trim::searchDict $tester]
     } finally {
         closeTester $tester
     }
@@ -137,13 +150,76 @@ proc ::brw::bench::trimmedCode {} {
     return $code
 }
 
-# Falling trip at one code, at the temperature that the header sets.
-proc ::brw::bench::tripAt {code {name bisect} args} {
+# ----------------------------------------------------------------------------
+# Armed start
+# ----------------------------------------------------------------------------
+
+# Supply and clear points of a power-up to the rail and one clear, with the
+# time at which the clear has ended.
+proc ::brw::bench::armed {rail} {
+    variable ramp
+    variable clearWidth
+    variable fixture
+    set edge [dict get $fixture edge]
+    set up   [format %.12g $ramp]
+    set rise [format %.12g [expr {$ramp + $edge}]]
+    set fall [format %.12g [expr {$rise + $clearWidth}]]
+    set end  [format %.12g [expr {$fall + $edge}]]
+    return [dict create supply [list 0 0 $up $rail] \
+        clear [list 0 0 $up 0 $rise $rail $fall $rail $end 0] end $end]
+}
+
+# ----------------------------------------------------------------------------
+# Falling trip
+# ----------------------------------------------------------------------------
+
+# Slow falling trip: armed at the top of the window, the rail falls at
+# 1 mV/ms and the rail is read where the flag crosses half of it. The
+# transient pauses at the end of the clear to check that the part is armed,
+# then stops once the flag is well up.
+proc ::brw::bench::slowTrip {code} {
     variable window
+    variable fallRate
+    variable rampStep
+    lassign $window floor top
+    set start  [armed $top]
+    set begin  [dict get $start end]
+    set finish [expr {$begin + ($top - $floor) / $fallRate}]
+    set supply [list {*}[dict get $start supply] $begin $top $finish $floor]
+    set control [list \
+        "stop when time > $begin" \
+        [tran $finish $rampStep] \
+        "let armed_flag_v = v(flag)\[length(v(flag)) - 1\]" \
+        "print armed_flag_v" \
+        "delete all" \
+        "stop when v(flag) > [expr {0.9 * $floor}]" \
+        "resume" \
+        "let half = v(vdd) / 2" \
+        "meas tran trip_time when v(flag)=half rise=1 from=$begin" \
+        "meas tran trip_v find v(vdd) at=trip_time"]
+    set log [transient slow $supply [dict get $start clear] $code $control {v(flag) v(vdd)}]
+
+    if {[value $log armed_flag_v] > 0.1 * $top} {
+        error "flag set after the clear at $top V, trip is above the window"
+    }
+    set trip [valueOrNone $log trip_v]
+    if {$trip eq {}} {
+        error "flag clear at $floor V, trip is below the window"
+    }
+    return $trip
+}
+
+# Falling trip read a fixed wait after a step from the armed state, bisected
+# at the header's temperature.
+proc ::brw::bench::stepTrip {code} {
+    variable stepWindow
     variable tolerance
-    set tester [openTester $name {*}$args]
+    variable clearWidth
+    variable stepWait
+    set tester [openTester step [setting temp]]
     try {
-        set trip [::brw::trim::bisect $tester $code {*}$window -tolerance $tolerance]
+        set trip [::brw::trim::bisect $tester $code {*}$stepWindow -arm [lindex $stepWindow 1] \
+            -clear $clearWidth -wait $stepWait -tolerance $tolerance]
     } finally {
         closeTester $tester
     }
@@ -153,6 +229,16 @@ proc ::brw::bench::tripAt {code {name bisect} args} {
 # ----------------------------------------------------------------------------
 # Transients
 # ----------------------------------------------------------------------------
+
+# The transient line of every deck. The largest step bounds the time to a
+# read or a crossing in the quiet stretches between edges.
+proc ::brw::bench::tran {finish {largest {}}} {
+    variable maxStep
+    if {$largest eq {}} {
+        set largest $maxStep
+    }
+    return "tran 10u $finish 0 $largest"
+}
 
 # Runs a deck in batch mode with its own control lines and returns the log.
 proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
@@ -186,7 +272,7 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
 # The first line of an ngspice log that makes its results worthless, or {}.
 # A failed measure is reported by its missing value, not here.
 proc ::brw::bench::spiceFault {output} {
-    set pattern {^\s*(Error|ERROR|Fatal)(?!: measure).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*}
+    set pattern {^\s*(Error|ERROR|Fatal)(?!: measure).*|.*[Tt]imestep too small.*|.*simulation(\(s\))? aborted.*|.*no such vector.*}
     if {[regexp -line $pattern $output bad]} {
         return [string trim $bad]
     }

@@ -1,24 +1,29 @@
 # ----------------------------------------------------------------------------
-# tester.tcl  trim tester protocol served by one ngspice process
+# tester.tcl  trim tester protocol on one continuous transient
 # ----------------------------------------------------------------------------
 #
-# Usage: tclsh tester.tcl DECK LOG ?-temp CELSIUS? ?-release SECONDS? ?-wait SECONDS?
+# Usage: tclsh tester.tcl DECK LOG -temp CELSIUS ?-settemp 0|1?
 #
 # DECK holds the macro with the sources vsupply, vlogic, vclear and
-# vtrim0..vtrim4 and the load on flag. Commands arrive on stdin and replies leave on stdout.
+# vtrim0..vtrim4 and the load on flag. Commands arrive on stdin and replies
+# leave on stdout. The analysis must run at CELSIUS, and -settemp 1 sets it.
 
 package require Tcl 8.6
 lappend auto_path [file dirname [file normalize [info script]]]
 package require brw_bench 1.0
 
-set deck    [lindex $argv 0]
-set logFile [lindex $argv 1]
-set options [dict merge {-temp {} -release 100e-6 -wait 3e-3} [lrange $argv 2 end]]
-set log     [open $logFile a]
+lassign $argv deck logFile
+set log [open $logFile a]
 
-set rail  0.0
-set code  0
-set clear 0
+# source timing, seconds
+set ramp    100e-6
+set move    1e-6
+set edge    1e-9
+set guard   10e-6
+set longest 1.0
+
+# The transient runs far beyond any session and is paused at each read.
+set finalTime 1000
 
 # ----------------------------------------------------------------------------
 # ngspice link
@@ -53,6 +58,7 @@ proc spice {command} {
     if {$bad ne {}} {
         fail "ngspice: $bad"
     }
+    checkTemperature $output
     return $output
 }
 
@@ -64,53 +70,180 @@ proc value {output name} {
     return $number
 }
 
+proc checkTemperature {output} {
+    foreach {- temperature} [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $output] {
+        if {abs($temperature - $::temperature) > 0.01} {
+            fail "analysis ran at $temperature C, not $::temperature C"
+        }
+        set ::temperatureSeen 1
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+set options [lrange $argv 2 end]
+if {[llength $options] % 2} {
+    fail "option \"[lindex $options end]\" has no value"
+}
+set options [dict merge {-temp {} -settemp 0} $options]
+if {[dict size $options] != 2} {
+    fail "unknown option in \"[lrange $argv 2 end]\", must be -temp or -settemp"
+}
+set temperature [dict get $options -temp]
+if {![string is double -strict $temperature]} {
+    fail "-temp must give the analysis temperature"
+}
+if {![string is boolean -strict [dict get $options -settemp]]} {
+    fail "-settemp must be 0 or 1"
+}
+set temperatureSeen 0
+
 set spice [open [list | ngspice -p $deck 2>@1] r+]
 fconfigure $spice -buffering line
 spice "set noaskquit"
-if {[dict get $options -temp] ne {}} {
-    spice "option temp=[dict get $options -temp]"
+if {[dict get $options -settemp]} {
+    spice "option temp=$temperature"
 }
 
 # ----------------------------------------------------------------------------
-# Probe
+# Source history
 # ----------------------------------------------------------------------------
 
-proc applyCode {} {
+# Every source keeps its whole point list, because an alter replaces the
+# list and the simulated past must not change.
+set rail    {}
+set code    0
+set now     0.0
+set running 0
+set points [dict create supply {0 0} clear {0 0}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    dict set points trim$bit {0 0}
+}
+
+proc stamp {seconds} {
+    return [format %.12g $seconds]
+}
+
+# A point that repeats the last one is dropped, because two commands in a
+# row start where the first one ended.
+proc addPoint {source at level} {
+    global points
+    set list [dict get $points $source]
+    if {[lindex $list end-1] == [stamp $at] && [lindex $list end] == $level} {
+        return
+    }
+    dict lappend points $source [stamp $at] $level
+}
+
+proc bitLevel {bit value volts} {
+    return [expr {(($value >> $bit) & 1) * $volts}]
+}
+
+# The rail, the logic rail and every set trim bit move together.
+proc moveRail {volts span} {
+    global rail now code
+    set from [expr {$rail eq {} ? 0.0 : $rail}]
+    addPoint supply $now $from
+    addPoint supply [expr {$now + $span}] $volts
     for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {(($::code >> $bit) & 1) * $::rail}]
-        spice "alter @vtrim$bit\[pwl\] = \[ 0 $level \]"
+        addPoint trim$bit $now [bitLevel $bit $code $from]
+        addPoint trim$bit [expr {$now + $span}] [bitLevel $bit $code $volts]
+    }
+    set now [expr {$now + $span}]
+    set rail $volts
+}
+
+proc setCode {value} {
+    global rail now code
+    if {$rail ne {}} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            addPoint trim$bit $now [bitLevel $bit $code $rail]
+            addPoint trim$bit [expr {$now + $::edge}] [bitLevel $bit $value $rail]
+        }
+        set now [expr {$now + $::edge}]
+    }
+    set code $value
+}
+
+proc pulseClear {width} {
+    global rail now edge
+    addPoint clear $now 0
+    addPoint clear [expr {$now + $edge}] $rail
+    addPoint clear [expr {$now + $edge + $width}] $rail
+    addPoint clear [expr {$now + 2 * $edge + $width}] 0
+    set now [expr {$now + 2 * $edge + $width}]
+}
+
+# ----------------------------------------------------------------------------
+# Transient
+# ----------------------------------------------------------------------------
+
+proc loadSources {} {
+    global points
+    foreach {source name} {supply vsupply supply vlogic clear vclear} {
+        spice "alter @$name\[pwl\] = \[ [dict get $points $source] \]"
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        spice "alter @vtrim$bit\[pwl\] = \[ [dict get $points trim$bit] \]"
     }
 }
 
-# The transient starts from the operating point with clear held at the rail,
-# which is a clear of any length, then releases it and reads flag at the end.
-proc probe {} {
-    set release [dict get $::options -release]
-    set stop    [expr {$release + [dict get $::options -wait]}]
-    set edge    1e-9
-    spice "alter @vclear\[pwl\] = \[ 0 $::rail $release $::rail [expr {$release + $edge}] 0 \]"
-    set output [spice "tran [expr {$stop / 200.0}] $stop"]
+proc simulatedTime {} {
+    return [value [spice "let timenow = time\[length(time) - 1\]\nprint timenow"] timenow]
+}
 
-    set temperatures [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $output]
-    set wanted [dict get $::options -temp]
-    foreach {- temperature} $temperatures {
-        if {$wanted ne {} && abs($temperature - $wanted) > 0.01} {
-            fail "analysis ran at $temperature C, not $wanted C"
-        }
+# Runs the transient to the read time and reads the flag there. Each PWL
+# source sets a breakpoint only at its next point, and one whose list has
+# ended sets none again, so every source holds its level to the read time
+# and to one guard beyond it. The step after the read breakpoint is a tenth
+# of the guard at most, so the transient pauses before the hold point, and
+# the points added after the pause follow it.
+proc readFlag {wait} {
+    global now rail running points
+    set read [expr {$now + $wait}]
+    set hold [expr {$read + $::guard}]
+    foreach source [dict keys $points] {
+        set level [lindex [dict get $points $source] end]
+        addPoint $source $read $level
+        addPoint $source $hold $level
     }
-    if {![llength $temperatures]} {
+    loadSources
+
+    spice "stop when time > [stamp $read]"
+    if {$running} {
+        spice resume
+    } else {
+        spice [::brw::bench::tran $::finalTime]
+        set running 1
+    }
+    spice "delete all"
+    if {!$::temperatureSeen} {
         fail "the transient ran no analysis"
     }
+    set reached [simulatedTime]
+    if {$reached < $read || $reached >= $hold} {
+        fail "the transient paused at $reached s, not between $read s and $hold s"
+    }
+    set now $hold
 
-    set output [spice "let flaglast = v(flag)\[length(v(flag)) - 1\]\nprint flaglast"]
-    set level [value $output flaglast]
-    spice "destroy all"
-    return [expr {$level > $::rail / 2.0}]
+    set level [value [spice "let flaglast = v(flag)\[length(v(flag)) - 1\]\nprint flaglast"] flaglast]
+    return [expr {$level > $rail / 2.0}]
 }
 
 # ----------------------------------------------------------------------------
 # Protocol loop
 # ----------------------------------------------------------------------------
+
+proc seconds {words line} {
+    set value [lindex $words 1]
+    if {[llength $words] != 2 || ![string is double -strict $value]
+            || !($value > 0) || $value > $::longest} {
+        fail "bad command \"$line\""
+    }
+    return $value
+}
 
 while {[gets stdin line] >= 0} {
     puts $log "> $line"
@@ -118,34 +251,35 @@ while {[gets stdin line] >= 0} {
     switch -exact -- [lindex $words 0] {
         rail {
             set volts [lindex $words 1]
-            if {[llength $words] != 2 || ![string is double -strict $volts] || $volts <= 0} {
+            if {[llength $words] != 2 || ![string is double -strict $volts]
+                    || !($volts > 0) || $volts > 2.5} {
                 fail "bad command \"$line\""
             }
-            set rail $volts
-            spice "alter @vsupply\[pwl\] = \[ 0 $rail \]"
-            spice "alter @vlogic\[pwl\] = \[ 0 $rail \]"
-            applyCode
+            moveRail $volts [expr {$rail eq {} ? $ramp : $move}]
             set reply ok
         }
         code {
             set value [lindex $words 1]
-            if {[llength $words] != 2 || ![string is integer -strict $value] || $value < 0 || $value > 31} {
+            if {[llength $words] != 2 || ![regexp {^[0-9]{1,2}$} $value] || [scan $value %d] > 31} {
                 fail "bad command \"$line\""
             }
-            set code $value
-            applyCode
+            setCode [scan $value %d]
             set reply ok
         }
         clear {
-            set clear 1
+            set width [seconds $words $line]
+            if {$rail eq {}} {
+                fail "clear before the rail is up"
+            }
+            pulseClear $width
             set reply ok
         }
         flag {
-            if {!$clear} {
-                fail "flag read with no clear before it"
+            set wait [seconds $words $line]
+            if {$rail eq {}} {
+                fail "flag read before the rail is up"
             }
-            set clear 0
-            set reply "flag [probe]"
+            set reply "flag [readFlag $wait]"
         }
         bye {
             break

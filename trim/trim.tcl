@@ -8,6 +8,19 @@ package provide brw_trim 1.0
 # search returns the code, searchDict returns {code C tie 0|1 probes N}.
 namespace eval ::brw::trim {
     namespace export search searchDict bisect
+
+    # Probe settings. The clear width and the wait before the read, in
+    # seconds, are the datasheet's trim-flow figures.
+    variable defaults {
+        -rail      1.45
+        -arm       1.8
+        -clear     5e-3
+        -wait      5e-3
+        -tolerance 0.002
+    }
+
+    # options of the search or bisection in progress
+    variable active {}
 }
 
 # ----------------------------------------------------------------------------
@@ -34,37 +47,58 @@ proc ::brw::trim::Expect {chan command expected} {
 }
 
 proc ::brw::trim::ReadFlag {chan} {
-    set reply [Send $chan flag]
+    variable active
+    set command "flag [dict get $active -wait]"
+    set reply [Send $chan $command]
     switch -exact -- $reply {
         "flag 0" {return 0}
         "flag 1" {return 1}
     }
-    error "tester replied \"$reply\" to \"flag\", expected \"flag 0\" or \"flag 1\""
+    error "tester replied \"$reply\" to \"$command\", expected \"flag 0\" or \"flag 1\""
 }
 
+proc ::brw::trim::Clear {chan} {
+    variable active
+    Expect $chan "clear [dict get $active -clear]" ok
+}
+
+# The rail is held and the code changes.
 proc ::brw::trim::Probe {chan code} {
     Expect $chan "code $code" ok
-    Expect $chan clear ok
+    Clear $chan
     return [ReadFlag $chan]
 }
 
+# The part is armed by a clear at the arming rail, then the rail steps to the
+# probe level.
 proc ::brw::trim::ProbeRail {chan volts} {
+    variable active
+    Expect $chan "rail [dict get $active -arm]" ok
+    Clear $chan
     Expect $chan "rail $volts" ok
-    Expect $chan clear ok
     return [ReadFlag $chan]
 }
 
-proc ::brw::trim::Options {defaults given} {
+# The defaults of the names given, overridden by the options given.
+proc ::brw::trim::Options {names given} {
+    variable defaults
     if {[llength $given] % 2} {
         error "option \"[lindex $given end]\" has no value"
     }
+    set options [dict filter $defaults script {name value} {expr {$name in $names}}]
     foreach {name value} $given {
-        if {![dict exists $defaults $name]} {
-            error "unknown option \"$name\", must be [join [dict keys $defaults] {, }]"
+        if {![dict exists $options $name]} {
+            error "unknown option \"$name\", must be [join $names {, }]"
         }
-        dict set defaults $name $value
+        dict set options $name $value
     }
-    return $defaults
+    foreach name {-clear -wait} {
+        if {[dict exists $options $name] && !([string is double -strict [dict get $options $name]]
+                && [dict get $options $name] > 0)} {
+            error "$name must be a time in seconds above zero"
+        }
+    }
+    return $options
 }
 
 # ----------------------------------------------------------------------------
@@ -76,8 +110,9 @@ proc ::brw::trim::search {chan args} {
 }
 
 proc ::brw::trim::searchDict {chan args} {
-    set rail [dict get [Options {-rail 1.45} $args] -rail]
-    Expect $chan "rail $rail" ok
+    variable active
+    set active [Options {-rail -clear -wait} $args]
+    Expect $chan "rail [dict get $active -rail]" ok
 
     # end codes
     if {[Probe $chan 0]} {
@@ -118,7 +153,9 @@ proc ::brw::trim::searchDict {chan args} {
 # ----------------------------------------------------------------------------
 
 proc ::brw::trim::bisect {chan code low high args} {
-    set tolerance [dict get [Options {-tolerance 0.002} $args] -tolerance]
+    variable active
+    set active [Options {-arm -clear -wait -tolerance} $args]
+    set tolerance [dict get $active -tolerance]
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "trim code \"$code\" is not in 0..31"
     }
