@@ -84,12 +84,45 @@ test: tcltest signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
+	signoff run signoff/brw_core.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+MAGICRC     := $(KIT)/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE  ?= python3
+CORE_LEAVES := brw_input brw_shifter brw_latch brw_restorer
+CORE_GDS    := build/gds/brw_core.gds
+CORE_LVS    := build/lvs/brw_core.spice
+PENDING     := $(wildcard layout/pending_devices.spice)
+
+.PHONY: layout picture
+all: layout
+
+layout: $(CORE_GDS) $(CORE_LVS)
+
+# Magic exits with status 0 after an error in a script, so the GDS is
+# removed first and must exist afterwards.
+$(CORE_GDS): layout/brw_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/brw_core.tcl < /dev/null
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+$(CORE_LVS): layout/lvs_schematic.awk $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice $(PENDING)
+	@mkdir -p $(dir $@)
+	awk -v pending=$(PENDING) -f layout/lvs_schematic.awk $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice > $@
+
+picture: doc/brw_core.png
+
+doc/brw_core.png: $(CORE_GDS) layout/brw_core_png.py
+	$(PYTHON_EXE) layout/brw_core_png.py $< $@
 
 # ----------------------------------------------------------------------------
 # Design-review runs, recorded in doc/
