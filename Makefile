@@ -38,6 +38,10 @@ all: main
 
 netlist: $(NETLISTS)
 
+# The divider schematic is written from its size table; both are committed.
+xschem/brw_divider.sch: xschem/brw_divider.tcl xschem/brw_divider.sizes
+	tclsh $^ $@
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
@@ -55,15 +59,15 @@ $(SPICEINIT):
 define header
 build/$(1)/header.spice:
 	@mkdir -p build/$(1)
-	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-15 abstol=1e-15\n.temp $(3)\n.param vdd=$(4)\n' > $$@
+	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500\n.temp $(3)\n.param vdd=$(4)\n' > $$@
 endef
 $(eval $(call header,tt,tt,27,1.8))
 $(eval $(call header,ss_cold,ss,0,1.62))
 $(eval $(call header,ff_hot,ff,70,1.98))
 
-build/ss_cold_gmin17/header.spice: build/ss_cold/header.spice
+build/ss_cold_gmin19/header.spice: build/ss_cold/header.spice
 	@mkdir -p $(dir $@)
-	sed 's/gmin=1e-15/gmin=1e-17/' $< > $@
+	sed 's/gmin=1e-17/gmin=1e-19/' $< > $@
 
 STANDALONE := build/cells.spice $(SPICEINIT)
 
@@ -101,7 +105,6 @@ PYTHON_EXE  ?= python3
 CORE_LEAVES := brw_input brw_shifter brw_latch brw_restorer
 CORE_GDS    := build/gds/brw_core.gds
 CORE_LVS    := build/lvs/brw_core.spice
-PENDING     := $(wildcard layout/pending_devices.spice)
 
 .PHONY: layout picture
 all: layout
@@ -115,9 +118,9 @@ $(CORE_GDS): layout/brw_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/brw_core.tcl < /dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
-$(CORE_LVS): layout/lvs_schematic.awk $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice $(PENDING)
+$(CORE_LVS): $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice
 	@mkdir -p $(dir $@)
-	awk -v pending=$(PENDING) -f layout/lvs_schematic.awk $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice > $@
+	cat $^ > $@
 
 picture: doc/brw_core.png
 
@@ -131,9 +134,9 @@ doc/brw_core.png: $(CORE_GDS) layout/brw_core_png.py
 form: $(SPICEINIT)
 	tclsh benches/threshold_form.tcl
 
-gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin17/header.spice
-	$(call RUN,ss_cold,gmin15,0,1.62) tclsh benches/trim.tcl
-	$(call RUN,ss_cold_gmin17,gmin17,0,1.62) tclsh benches/trim.tcl
+gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
+	$(call RUN,ss_cold,gmin17,0,1.62) tclsh benches/trim.tcl
+	$(call RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
 
 taps: $(STANDALONE) build/ss_cold/header.spice build/ff_hot/header.spice
 	$(call RUN,ss_cold,taps,0,1.62) tclsh benches/taps.tcl

@@ -5,23 +5,24 @@
 
 .include ../build/xschem/brw_divider.spice
 
-* The deck cannot trim, so one code and one dip serve every corner. At code
-* 16 the fs trip lies between 1.25 and 1.3 V, so a dip to 1.2 V sets the flag
-* there, while lower dips are too slow to set it within the 5 ms dip at
-* ss_cold. Every trip lies at least 0.12 V below its corner's rail, so both
-* clears hold.
-.param dip = 1.2
+* The deck cannot trim, so one code and one dip serve every corner. Code 12
+* trips between 1.25 and 1.3 V at fs and between 1.6 and 1.65 V at sf, so a
+* dip to 1.1 V sets the flag at every corner and both clears hold, each with
+* at least 0.15 V to spare. A higher dip would eat the fs margin, and a lower
+* one sets too slowly at ss_cold, where the flag rises about 3 ms into the
+* 5 ms dip.
+.param dip = 1.1
 
-* fixture: rail with its dip, code 16 following the rail, two 5 ms clears
+* fixture: rail with its dip, code 12 following the rail, two 5 ms clears
 vsupply supply 0 pwl(0 0 0.1m {vdd} 9m {vdd} 9.001m {dip} 14m {dip} 14.001m {vdd} 30m {vdd})
 rsupply supply vdd 1
 vclear  clearsource 0 pwl(0 0 2m 0 2.000001m {vdd} 7m {vdd} 7.000001m 0 19m 0 19.000001m {vdd} 24m {vdd} 24.000001m 0)
 rclear  clearsource clear 1k
-vtrim4  trimsource4 0 pwl(0 0 0.1m {vdd} 9m {vdd} 9.001m {dip} 14m {dip} 14.001m {vdd} 30m {vdd})
+vtrim4  trimsource4 0 dc 0
 rtrim4  trimsource4 trim4 1k
-vtrim3  trimsource3 0 dc 0
+vtrim3  trimsource3 0 pwl(0 0 0.1m {vdd} 9m {vdd} 9.001m {dip} 14m {dip} 14.001m {vdd} 30m {vdd})
 rtrim3  trimsource3 trim3 1k
-vtrim2  trimsource2 0 dc 0
+vtrim2  trimsource2 0 pwl(0 0 0.1m {vdd} 9m {vdd} 9.001m {dip} 14m {dip} 14.001m {vdd} 30m {vdd})
 rtrim2  trimsource2 trim2 1k
 vtrim1  trimsource1 0 dc 0
 rtrim1  trimsource1 trim1 1k

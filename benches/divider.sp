@@ -29,10 +29,11 @@ cload  flag 0 20f
 * Each code's rail falls in a DC sweep of 2 mV steps, every point starting
 * from the one above, because separate operating points at ss_cold and sf
 * can fail over to ngspice's transient operating point, which is slow and
-* once hung. b1 switches within a step, so the interpolated trip is good to
-* about 1 mV. The chain has switched where b1, the first inverter's output,
-* rises above half of vlatch, which is the rail while clear holds the latch
-* armed.
+* once hung. The trip is where n0 falls through half of vlatch, which is the
+* rail while clear holds the latch armed. n0 moves smoothly there, so the
+* interpolated trip is good to a fraction of a mV, while past that point
+* the chain flips within one step and Newton can settle on a false solution
+* with bias several percent off its ratio.
 let step    = 2e-3
 let trips   = vector(32)
 let outside = 0
@@ -60,15 +61,15 @@ while code < 32
   end
 
   dc vsupply $&high $&low -$&step
-  let margin = v(xmacro.xcore.xshifter.b1) - v(xmacro.xcore.vlatch) / 2
+  let margin = v(xmacro.xcore.n0) - v(xmacro.xcore.vlatch) / 2
   let last = length(margin) - 1
-  if margin[0] gt 0
+  if margin[0] lt 0
     let outside = outside + 1
   end
-  if margin[last] lt 0
+  if margin[last] gt 0
     let outside = outside + 1
   end
-  meas dc crossing when margin=0 rise=1
+  meas dc crossing when margin=0 fall=1
   let trips[code] = crossing
   destroy all
   let code = code + 1

@@ -12,9 +12,10 @@ layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
+box = view.cellview(0).layout().top_cell().dbbox()
 view.load_layer_props(layers)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 420)
+view.save_image(png, 900, round(900 * box.height() / box.width()))

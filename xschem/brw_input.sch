@@ -27,8 +27,8 @@ C {opin.sym} -40 0 0 0 {name=p22 lab=n0}
 N -40 0 20 0 {lab=n0}
 C {lab_pin.sym} 20 0 0 1 {name=p24 sig_type=std_logic lab=n0}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP1
-W=1
-L=2
+W=4
+L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -41,12 +41,13 @@ N 320 -120 320 -80 {lab=n0}
 C {lab_pin.sym} 320 -80 0 1 {name=p31 sig_type=std_logic lab=n0}
 N 320 -150 430 -150 {lab=vlatch}
 C {lab_pin.sym} 430 -150 0 1 {name=p33 sig_type=std_logic lab=vlatch}
-T {W=1 L=2: off-state load, its gate 0.45 of the rail below its source.
-Long to stay subthreshold at the top codes.} 530 -170 0 0 0.2 0.2 {}
+T {W=4 L=8: off-state load, its gate half the rail below its source.
+Long and wide so that the sf and fs corners move it least: the trip spread
+between them fits 30 codes of at most 25 mV.} 530 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MN1
-W=24
-L=2
-nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+W=48
+L=1
+nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
@@ -58,22 +59,16 @@ N 320 110 320 150 {lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=p41 sig_type=std_logic lab=vss}
 N 320 80 430 80 {lab=vss}
 C {lab_pin.sym} 430 80 0 1 {name=p43 sig_type=std_logic lab=vss}
-T {W=24 L=2 nf=2: enough leakage to discharge n0 within 3 ms at ss_cold.
-Long L for matching and low DIBL.
+T {W=48 L=1 nf=4: a strong nfet keeps the sense ratio low, which narrows the sf to fs spread.
+L=1 halves the gate load on sense against L=2 at the same spread.
 The two fingers share the drain, so n0 carries half the junction area.} 530 60 0 0 0.2 0.2 {}
-C {capa.sym} 320 310 0 0 {name=CW1
-m=1
-value=0.84f
-footprint=1206
-device="ceramic capacitor"}
 N 320 280 320 260 {lab=vlatch}
 C {lab_pin.sym} 320 260 0 1 {name=p47 sig_type=std_logic lab=vlatch}
 N 320 340 320 380 {lab=vss}
 C {lab_pin.sym} 320 380 0 1 {name=p49 sig_type=std_logic lab=vss}
-T {MP1 well on vlatch, estimated} 530 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -150 0 0 {name=MP2
-W=1
-L=2
+W=4
+L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -86,18 +81,31 @@ N 1320 -120 1320 -80 {lab=trip}
 C {lab_pin.sym} 1320 -80 0 1 {name=p57 sig_type=std_logic lab=trip}
 N 1320 -150 1430 -150 {lab=trip}
 C {lab_pin.sym} 1430 -150 0 1 {name=p59 sig_type=std_logic lab=trip}
-T {W=1 L=2: dummy of MP1 with drain, source and body on trip.
+T {W=4 L=8: dummy of MP1 with drain, source and body on trip.
 trip steps opposite to vlatch when the latch switches.
 Its gate charge cancels the kick that vlatch gives bias through MP1.} 1530 -170 0 0 0.2 0.2 {}
-C {capa.sym} 1320 80 0 0 {name=CW2
-m=1
-value=0.84f
-footprint=1206
-device="ceramic capacitor"}
 N 1320 50 1320 30 {lab=trip}
 C {lab_pin.sym} 1320 30 0 1 {name=p63 sig_type=std_logic lab=trip}
 N 1320 110 1320 150 {lab=vss}
 C {lab_pin.sym} 1320 150 0 1 {name=p65 sig_type=std_logic lab=vss}
-T {MP2 well on trip, estimated} 1530 70 0 0 0.2 0.2 {}
-T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
-The combined ngspice models have no n-well to substrate diode.} -40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MM
+W=24
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 300 0 0 {name=p90 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1320 270 0 1 {name=p91 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1320 330 0 1 {name=p92 sig_type=std_logic lab=trip}
+C {lab_pin.sym} 1320 300 0 1 {name=p93 sig_type=std_logic lab=vss}
+T {MM W=24 L=0.15: source and drain on trip, so its 48 um of gate edge matches the
+drain edge of MN1. trip swings opposite to n0, so the charge that n0 couples onto sense
+through MN1 at a trip or a clear is taken back, and sense keeps its ratio after a clear.} 1400 270 0 0 0.2 0.2 {}

@@ -49,16 +49,10 @@ N 520 -150 630 -150 {lab=vdd}
 C {lab_pin.sym} 630 -150 0 1 {name=p36 sig_type=std_logic lab=vdd}
 T {W=10 L=0.15: holds vlatch stiff for the input load
 and the tap string} 730 -170 0 0 0.2 0.2 {}
-C {capa.sym} 1260 -130 0 0 {name=CWL
-m=1
-value=1.9f
-footprint=1206
-device="ceramic capacitor"}
 N 1260 -160 1260 -180 {lab=vdd}
 C {lab_pin.sym} 1260 -180 0 1 {name=p40 sig_type=std_logic lab=vdd}
 N 1260 -100 1260 -60 {lab=vss}
 C {lab_pin.sym} 1260 -60 0 1 {name=p42 sig_type=std_logic lab=vss}
-T {MPL well on vdd, estimated} 1330 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 0 {name=MNL
 W=1
 L=0.5
@@ -91,11 +85,6 @@ N 320 510 320 550 {lab=vss}
 C {lab_pin.sym} 320 550 0 1 {name=p60 sig_type=std_logic lab=vss}
 N 320 480 430 480 {lab=s1}
 C {lab_pin.sym} 430 480 0 1 {name=p62 sig_type=std_logic lab=s1}
-C {capa.sym} 320 690 0 0 {name=CW0
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 320 660 320 640 {lab=s1}
 C {lab_pin.sym} 320 640 0 1 {name=p65 sig_type=std_logic lab=s1}
 N 320 720 320 760 {lab=vss}
@@ -115,11 +104,6 @@ N 660 510 660 550 {lab=s1}
 C {lab_pin.sym} 660 550 0 1 {name=p74 sig_type=std_logic lab=s1}
 N 660 480 770 480 {lab=s2}
 C {lab_pin.sym} 770 480 0 1 {name=p76 sig_type=std_logic lab=s2}
-C {capa.sym} 660 690 0 0 {name=CW1
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 660 660 660 640 {lab=s2}
 C {lab_pin.sym} 660 640 0 1 {name=p79 sig_type=std_logic lab=s2}
 N 660 720 660 760 {lab=vss}
@@ -139,11 +123,6 @@ N 1000 510 1000 550 {lab=s2}
 C {lab_pin.sym} 1000 550 0 1 {name=p88 sig_type=std_logic lab=s2}
 N 1000 480 1110 480 {lab=s3}
 C {lab_pin.sym} 1110 480 0 1 {name=p90 sig_type=std_logic lab=s3}
-C {capa.sym} 1000 690 0 0 {name=CW2
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1000 660 1000 640 {lab=s3}
 C {lab_pin.sym} 1000 640 0 1 {name=p93 sig_type=std_logic lab=s3}
 N 1000 720 1000 760 {lab=vss}
@@ -163,11 +142,6 @@ N 1340 510 1340 550 {lab=s3}
 C {lab_pin.sym} 1340 550 0 1 {name=p102 sig_type=std_logic lab=s3}
 N 1340 480 1450 480 {lab=s4}
 C {lab_pin.sym} 1450 480 0 1 {name=p104 sig_type=std_logic lab=s4}
-C {capa.sym} 1340 690 0 0 {name=CW3
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1340 660 1340 640 {lab=s4}
 C {lab_pin.sym} 1340 640 0 1 {name=p107 sig_type=std_logic lab=s4}
 N 1340 720 1340 760 {lab=vss}
@@ -187,11 +161,6 @@ N 1680 510 1680 550 {lab=s4}
 C {lab_pin.sym} 1680 550 0 1 {name=p116 sig_type=std_logic lab=s4}
 N 1680 480 1790 480 {lab=s5}
 C {lab_pin.sym} 1790 480 0 1 {name=p118 sig_type=std_logic lab=s5}
-C {capa.sym} 1680 690 0 0 {name=CW4
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1680 660 1680 640 {lab=s5}
 C {lab_pin.sym} 1680 640 0 1 {name=p121 sig_type=std_logic lab=s5}
 N 1680 720 1680 760 {lab=vss}
@@ -211,11 +180,6 @@ N 2020 510 2020 550 {lab=s5}
 C {lab_pin.sym} 2020 550 0 1 {name=p130 sig_type=std_logic lab=s5}
 N 2020 480 2130 480 {lab=s6}
 C {lab_pin.sym} 2130 480 0 1 {name=p132 sig_type=std_logic lab=s6}
-C {capa.sym} 2020 690 0 0 {name=CW5
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2020 660 2020 640 {lab=s6}
 C {lab_pin.sym} 2020 640 0 1 {name=p135 sig_type=std_logic lab=s6}
 N 2020 720 2020 760 {lab=vss}
@@ -235,11 +199,6 @@ N 2360 510 2360 550 {lab=s6}
 C {lab_pin.sym} 2360 550 0 1 {name=p144 sig_type=std_logic lab=s6}
 N 2360 480 2470 480 {lab=s7}
 C {lab_pin.sym} 2470 480 0 1 {name=p146 sig_type=std_logic lab=s7}
-C {capa.sym} 2360 690 0 0 {name=CW6
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2360 660 2360 640 {lab=s7}
 C {lab_pin.sym} 2360 640 0 1 {name=p149 sig_type=std_logic lab=s7}
 N 2360 720 2360 760 {lab=vss}
@@ -259,11 +218,6 @@ N 2700 510 2700 550 {lab=s7}
 C {lab_pin.sym} 2700 550 0 1 {name=p158 sig_type=std_logic lab=s7}
 N 2700 480 2810 480 {lab=s8}
 C {lab_pin.sym} 2810 480 0 1 {name=p160 sig_type=std_logic lab=s8}
-C {capa.sym} 2700 690 0 0 {name=CW7
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2700 660 2700 640 {lab=s8}
 C {lab_pin.sym} 2700 640 0 1 {name=p163 sig_type=std_logic lab=s8}
 N 2700 720 2700 760 {lab=vss}
@@ -283,11 +237,6 @@ N 3040 510 3040 550 {lab=s8}
 C {lab_pin.sym} 3040 550 0 1 {name=p172 sig_type=std_logic lab=s8}
 N 3040 480 3150 480 {lab=s9}
 C {lab_pin.sym} 3150 480 0 1 {name=p174 sig_type=std_logic lab=s9}
-C {capa.sym} 3040 690 0 0 {name=CW8
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 3040 660 3040 640 {lab=s9}
 C {lab_pin.sym} 3040 640 0 1 {name=p177 sig_type=std_logic lab=s9}
 N 3040 720 3040 760 {lab=vss}
@@ -307,11 +256,6 @@ N 3380 510 3380 550 {lab=s9}
 C {lab_pin.sym} 3380 550 0 1 {name=p186 sig_type=std_logic lab=s9}
 N 3380 480 3490 480 {lab=s10}
 C {lab_pin.sym} 3490 480 0 1 {name=p188 sig_type=std_logic lab=s10}
-C {capa.sym} 3380 690 0 0 {name=CW9
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 3380 660 3380 640 {lab=s10}
 C {lab_pin.sym} 3380 640 0 1 {name=p191 sig_type=std_logic lab=s10}
 N 3380 720 3380 760 {lab=vss}
@@ -331,11 +275,6 @@ N 320 930 320 970 {lab=s10}
 C {lab_pin.sym} 320 970 0 1 {name=p200 sig_type=std_logic lab=s10}
 N 320 900 430 900 {lab=s11}
 C {lab_pin.sym} 430 900 0 1 {name=p202 sig_type=std_logic lab=s11}
-C {capa.sym} 320 1110 0 0 {name=CW10
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 320 1080 320 1060 {lab=s11}
 C {lab_pin.sym} 320 1060 0 1 {name=p205 sig_type=std_logic lab=s11}
 N 320 1140 320 1180 {lab=vss}
@@ -355,11 +294,6 @@ N 660 930 660 970 {lab=s11}
 C {lab_pin.sym} 660 970 0 1 {name=p214 sig_type=std_logic lab=s11}
 N 660 900 770 900 {lab=s12}
 C {lab_pin.sym} 770 900 0 1 {name=p216 sig_type=std_logic lab=s12}
-C {capa.sym} 660 1110 0 0 {name=CW11
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 660 1080 660 1060 {lab=s12}
 C {lab_pin.sym} 660 1060 0 1 {name=p219 sig_type=std_logic lab=s12}
 N 660 1140 660 1180 {lab=vss}
@@ -379,11 +313,6 @@ N 1000 930 1000 970 {lab=s12}
 C {lab_pin.sym} 1000 970 0 1 {name=p228 sig_type=std_logic lab=s12}
 N 1000 900 1110 900 {lab=s13}
 C {lab_pin.sym} 1110 900 0 1 {name=p230 sig_type=std_logic lab=s13}
-C {capa.sym} 1000 1110 0 0 {name=CW12
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1000 1080 1000 1060 {lab=s13}
 C {lab_pin.sym} 1000 1060 0 1 {name=p233 sig_type=std_logic lab=s13}
 N 1000 1140 1000 1180 {lab=vss}
@@ -403,11 +332,6 @@ N 1340 930 1340 970 {lab=s13}
 C {lab_pin.sym} 1340 970 0 1 {name=p242 sig_type=std_logic lab=s13}
 N 1340 900 1450 900 {lab=s14}
 C {lab_pin.sym} 1450 900 0 1 {name=p244 sig_type=std_logic lab=s14}
-C {capa.sym} 1340 1110 0 0 {name=CW13
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1340 1080 1340 1060 {lab=s14}
 C {lab_pin.sym} 1340 1060 0 1 {name=p247 sig_type=std_logic lab=s14}
 N 1340 1140 1340 1180 {lab=vss}
@@ -427,11 +351,6 @@ N 1680 930 1680 970 {lab=s14}
 C {lab_pin.sym} 1680 970 0 1 {name=p256 sig_type=std_logic lab=s14}
 N 1680 900 1790 900 {lab=t3}
 C {lab_pin.sym} 1790 900 0 1 {name=p258 sig_type=std_logic lab=t3}
-C {capa.sym} 1680 1110 0 0 {name=CW14
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 1680 1080 1680 1060 {lab=t3}
 C {lab_pin.sym} 1680 1060 0 1 {name=p261 sig_type=std_logic lab=t3}
 N 1680 1140 1680 1180 {lab=vss}
@@ -451,11 +370,6 @@ N 2020 930 2020 970 {lab=t3}
 C {lab_pin.sym} 2020 970 0 1 {name=p270 sig_type=std_logic lab=t3}
 N 2020 900 2130 900 {lab=s16}
 C {lab_pin.sym} 2130 900 0 1 {name=p272 sig_type=std_logic lab=s16}
-C {capa.sym} 2020 1110 0 0 {name=CW15
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2020 1080 2020 1060 {lab=s16}
 C {lab_pin.sym} 2020 1060 0 1 {name=p275 sig_type=std_logic lab=s16}
 N 2020 1140 2020 1180 {lab=vss}
@@ -475,11 +389,6 @@ N 2360 930 2360 970 {lab=s16}
 C {lab_pin.sym} 2360 970 0 1 {name=p284 sig_type=std_logic lab=s16}
 N 2360 900 2470 900 {lab=t4}
 C {lab_pin.sym} 2470 900 0 1 {name=p286 sig_type=std_logic lab=t4}
-C {capa.sym} 2360 1110 0 0 {name=CW16
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2360 1080 2360 1060 {lab=t4}
 C {lab_pin.sym} 2360 1060 0 1 {name=p289 sig_type=std_logic lab=t4}
 N 2360 1140 2360 1180 {lab=vss}
@@ -499,11 +408,6 @@ N 2700 930 2700 970 {lab=t4}
 C {lab_pin.sym} 2700 970 0 1 {name=p298 sig_type=std_logic lab=t4}
 N 2700 900 2810 900 {lab=s18}
 C {lab_pin.sym} 2810 900 0 1 {name=p300 sig_type=std_logic lab=s18}
-C {capa.sym} 2700 1110 0 0 {name=CW17
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 2700 1080 2700 1060 {lab=s18}
 C {lab_pin.sym} 2700 1060 0 1 {name=p303 sig_type=std_logic lab=s18}
 N 2700 1140 2700 1180 {lab=vss}
@@ -523,11 +427,6 @@ N 3040 930 3040 970 {lab=s18}
 C {lab_pin.sym} 3040 970 0 1 {name=p312 sig_type=std_logic lab=s18}
 N 3040 900 3150 900 {lab=t5}
 C {lab_pin.sym} 3150 900 0 1 {name=p314 sig_type=std_logic lab=t5}
-C {capa.sym} 3040 1110 0 0 {name=CW18
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 3040 1080 3040 1060 {lab=t5}
 C {lab_pin.sym} 3040 1060 0 1 {name=p317 sig_type=std_logic lab=t5}
 N 3040 1140 3040 1180 {lab=vss}
@@ -547,11 +446,6 @@ N 3380 930 3380 970 {lab=t5}
 C {lab_pin.sym} 3380 970 0 1 {name=p326 sig_type=std_logic lab=t5}
 N 3380 900 3490 900 {lab=vlatch}
 C {lab_pin.sym} 3490 900 0 1 {name=p328 sig_type=std_logic lab=vlatch}
-C {capa.sym} 3380 1110 0 0 {name=CW19
-m=1
-value=4.66f
-footprint=1206
-device="ceramic capacitor"}
 N 3380 1080 3380 1060 {lab=vlatch}
 C {lab_pin.sym} 3380 1060 0 1 {name=p331 sig_type=std_logic lab=vlatch}
 N 3380 1140 3380 1180 {lab=vss}
@@ -560,78 +454,70 @@ T {MU0..MU19 W=20 L=0.35: twenty equal units. Taps t3 to t5 supply the
 shifting inverters only, so their load does not move the trip.
 lvt at its minimum L gives 2.5 nA at tt.
 Taps t3, t4, t5 at units 15, 17, 19 from vss.} 240 280 0 0 0.2 0.2 {}
-T {CW0..CW19: unit well on its own source, estimated} 240 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 520 0 0 {name=CA7 model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
-N 3800 490 3800 460 {lab=s7}
-C {lab_pin.sym} 3800 460 0 1 {name=p338 sig_type=std_logic lab=s7}
-N 3800 550 3800 590 {lab=vlatch}
-C {lab_pin.sym} 3800 590 0 1 {name=p340 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 520 0 0 {name=CA8 model=cap_mim_m3_1 W=1.1 L=1.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 520 0 0 {name=CA8 model=cap_mim_m3_1 W=1.06 L=1.06 MF=1 spiceprefix=X}
 N 4040 490 4040 460 {lab=s8}
 C {lab_pin.sym} 4040 460 0 1 {name=p343 sig_type=std_logic lab=s8}
 N 4040 550 4040 590 {lab=vlatch}
 C {lab_pin.sym} 4040 590 0 1 {name=p345 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 520 0 0 {name=CA9 model=cap_mim_m3_1 W=1.23 L=1.23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 520 0 0 {name=CA9 model=cap_mim_m3_1 W=1.19 L=1.19 MF=1 spiceprefix=X}
 N 4280 490 4280 460 {lab=s9}
 C {lab_pin.sym} 4280 460 0 1 {name=p348 sig_type=std_logic lab=s9}
 N 4280 550 4280 590 {lab=vlatch}
 C {lab_pin.sym} 4280 590 0 1 {name=p350 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 520 0 0 {name=CA10 model=cap_mim_m3_1 W=1.38 L=1.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 520 0 0 {name=CA10 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
 N 4520 490 4520 460 {lab=s10}
 C {lab_pin.sym} 4520 460 0 1 {name=p353 sig_type=std_logic lab=s10}
 N 4520 550 4520 590 {lab=vlatch}
 C {lab_pin.sym} 4520 590 0 1 {name=p355 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 520 0 0 {name=CA11 model=cap_mim_m3_1 W=1.54 L=1.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 520 0 0 {name=CA11 model=cap_mim_m3_1 W=1.49 L=1.49 MF=1 spiceprefix=X}
 N 4760 490 4760 460 {lab=s11}
 C {lab_pin.sym} 4760 460 0 1 {name=p358 sig_type=std_logic lab=s11}
 N 4760 550 4760 590 {lab=vlatch}
 C {lab_pin.sym} 4760 590 0 1 {name=p360 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 520 0 0 {name=CA12 model=cap_mim_m3_1 W=1.72 L=1.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 520 0 0 {name=CA12 model=cap_mim_m3_1 W=1.67 L=1.67 MF=1 spiceprefix=X}
 N 5000 490 5000 460 {lab=s12}
 C {lab_pin.sym} 5000 460 0 1 {name=p363 sig_type=std_logic lab=s12}
 N 5000 550 5000 590 {lab=vlatch}
 C {lab_pin.sym} 5000 590 0 1 {name=p365 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5240 520 0 0 {name=CA13 model=cap_mim_m3_1 W=1.93 L=1.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5240 520 0 0 {name=CA13 model=cap_mim_m3_1 W=1.87 L=1.87 MF=1 spiceprefix=X}
 N 5240 490 5240 460 {lab=s13}
 C {lab_pin.sym} 5240 460 0 1 {name=p368 sig_type=std_logic lab=s13}
 N 5240 550 5240 590 {lab=vlatch}
 C {lab_pin.sym} 5240 590 0 1 {name=p370 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=CA14 model=cap_mim_m3_1 W=2.18 L=2.18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=CA14 model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
 N 3800 870 3800 840 {lab=s14}
 C {lab_pin.sym} 3800 840 0 1 {name=p373 sig_type=std_logic lab=s14}
 N 3800 930 3800 970 {lab=vlatch}
 C {lab_pin.sym} 3800 970 0 1 {name=p375 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 900 0 0 {name=CA15 model=cap_mim_m3_1 W=2.49 L=2.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 900 0 0 {name=CA15 model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 N 4040 870 4040 840 {lab=t3}
 C {lab_pin.sym} 4040 840 0 1 {name=p378 sig_type=std_logic lab=t3}
 N 4040 930 4040 970 {lab=vlatch}
 C {lab_pin.sym} 4040 970 0 1 {name=p380 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 900 0 0 {name=CA16 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 900 0 0 {name=CA16 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
 N 4280 870 4280 840 {lab=s16}
 C {lab_pin.sym} 4280 840 0 1 {name=p383 sig_type=std_logic lab=s16}
 N 4280 930 4280 970 {lab=vlatch}
 C {lab_pin.sym} 4280 970 0 1 {name=p385 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 900 0 0 {name=CA17 model=cap_mim_m3_1 W=3.48 L=3.48 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 900 0 0 {name=CA17 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
 N 4520 870 4520 840 {lab=t4}
 C {lab_pin.sym} 4520 840 0 1 {name=p388 sig_type=std_logic lab=t4}
 N 4520 930 4520 970 {lab=vlatch}
 C {lab_pin.sym} 4520 970 0 1 {name=p390 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 900 0 0 {name=CA18 model=cap_mim_m3_1 W=4.43 L=4.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 900 0 0 {name=CA18 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
 N 4760 870 4760 840 {lab=s18}
 C {lab_pin.sym} 4760 840 0 1 {name=p393 sig_type=std_logic lab=s18}
 N 4760 930 4760 970 {lab=vlatch}
 C {lab_pin.sym} 4760 970 0 1 {name=p395 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 900 0 0 {name=CA19 model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 900 0 0 {name=CA19 model=cap_mim_m3_1 W=9.67 L=9.67 MF=1 spiceprefix=X}
 N 5000 870 5000 840 {lab=t5}
 C {lab_pin.sym} 5000 840 0 1 {name=p398 sig_type=std_logic lab=t5}
 N 5000 930 5000 970 {lab=vlatch}
 C {lab_pin.sym} 5000 970 0 1 {name=p400 sig_type=std_logic lab=vlatch}
-T {CA7..CA19: each MIM cap holds its node on its ratio k during a rail step,
-with C = C_well k / (1 - k) toward vlatch.
-Nodes that would need under 2 fF are left bare.
-1 um x 1 um is the smallest cap.} 3740 1120 0 0 0.2 0.2 {}
-T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
-The combined ngspice models have no n-well to substrate diode.} -40 1700 0 0 0.2 0.2 {}
+T {CA8..CA19: each MIM cap holds its node on its ratio k during a rail step,
+with C = C_node k / (1 - k) toward vlatch, C_node the node's extracted
+capacitance to vss (4.4 fF at s1..s18, 8 to 10 fF at t3..t5 with their inverter wells).
+Nodes that would need under 2.6 fF, the smallest MIM, are left bare.} 3740 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=MPS
 W=10
 L=0.15
@@ -666,13 +552,65 @@ N 1920 110 1920 140 {lab=vss}
 C {lab_pin.sym} 1920 140 0 1 {name=p506 sig_type=std_logic lab=vss}
 N 1920 80 2030 80 {lab=vss}
 C {lab_pin.sym} 2030 80 0 1 {name=p507 sig_type=std_logic lab=vss}
-C {capa.sym} 2660 -130 0 0 {name=CWS
-m=1
-value=1.9f
-footprint=1206
-device="ceramic capacitor"}
 N 2660 -160 2660 -180 {lab=vdd}
 C {lab_pin.sym} 2660 -180 0 1 {name=p508 sig_type=std_logic lab=vdd}
 N 2660 -100 2660 -60 {lab=vss}
 C {lab_pin.sym} 2660 -60 0 1 {name=p509 sig_type=std_logic lab=vss}
-T {MPS well on vdd, estimated} 2730 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MC3
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 280 1300 0 0 {name=p200 sig_type=std_logic lab=vlatch}
+C {lab_pin.sym} 320 1270 0 1 {name=p201 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 320 1330 0 1 {name=p202 sig_type=std_logic lab=t3}
+C {lab_pin.sym} 320 1300 0 1 {name=p203 sig_type=std_logic lab=t3}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MC4
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1300 0 0 {name=p204 sig_type=std_logic lab=vlatch}
+C {lab_pin.sym} 660 1270 0 1 {name=p205 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 660 1330 0 1 {name=p206 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 660 1300 0 1 {name=p207 sig_type=std_logic lab=t4}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1300 0 0 {name=MC5
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 960 1300 0 0 {name=p208 sig_type=std_logic lab=vlatch}
+C {lab_pin.sym} 1000 1270 0 1 {name=p209 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 1000 1330 0 1 {name=p210 sig_type=std_logic lab=t5}
+C {lab_pin.sym} 1000 1300 0 1 {name=p211 sig_type=std_logic lab=t5}
+T {MC3, MC4, MC5 W=2 L=2: MOS decoupling of the supply taps, gate on vlatch and body on the tap.
+In accumulation at t3 and t4, in depletion at t5, so their value moves with bias and corner.
+They are small beside the MIM ratio capacitors, which set where a tap lands on a step.} 1300 1270 0 0 0.2 0.2 {}
+T {The drawn core has no estimated well capacitors; its extracted wells load the taps.} 240 1250 0 0 0.2 0.2 {}

@@ -27,8 +27,8 @@ C {opin.sym} -40 0 0 0 {name=p22 lab=flag}
 N -40 0 20 0 {lab=flag}
 C {lab_pin.sym} 20 0 0 1 {name=p24 sig_type=std_logic lab=flag}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=MP1
-W=0.42
-L=1
+W=1.5
+L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -42,8 +42,8 @@ C {lab_pin.sym} 320 -310 0 1 {name=p31 sig_type=std_logic lab=mid}
 N 320 -380 430 -380 {lab=vdd}
 C {lab_pin.sym} 430 -380 0 1 {name=p33 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP2
-W=0.42
-L=1
+W=1.5
+L=0.5
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -58,17 +58,35 @@ N 320 -150 430 -150 {lab=vdd}
 C {lab_pin.sym} 430 -150 0 1 {name=p42 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 80 0 0 {name=MN1
 W=0.42
-L=1
+L=8
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MN1B
+W=0.42
+L=8
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 280 300 0 0 {name=p100 sig_type=std_logic lab=b4}
+C {lab_pin.sym} 320 270 0 1 {name=p101 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 320 330 0 1 {name=p102 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 300 0 1 {name=p103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -380 0 0 {name=CT model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -410 0 1 {name=p104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 -350 0 1 {name=p105 sig_type=std_logic lab=trip}
+T {CT W=L=15 (0.46 pF): trip follows the rail on a power-up ramp, so the latch
+pull-ups stay off and the flag comes up set after a loss of the rail.} 960 -420 0 0 0.2 0.2 {}
+T {MN1, MN1B W=0.42 L=8 in series: b4 can keep 0.6 V after a short outage,
+so this pull-down must stay weak against CT at low rail. It only holds trip low.} 360 300 0 0 0.2 0.2 {}
 N 280 80 240 80 {lab=b4}
 C {lab_pin.sym} 240 80 0 0 {name=p45 sig_type=std_logic lab=b4}
 N 320 50 320 20 {lab=trip}
 C {lab_pin.sym} 320 20 0 1 {name=p47 sig_type=std_logic lab=trip}
-N 320 110 320 150 {lab=vss}
-C {lab_pin.sym} 320 150 0 1 {name=p49 sig_type=std_logic lab=vss}
+N 320 110 320 150 {lab=x1}
+C {lab_pin.sym} 320 150 0 1 {name=p49 sig_type=std_logic lab=x1}
 N 320 80 430 80 {lab=vss}
 C {lab_pin.sym} 430 80 0 1 {name=p51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 640 80 0 0 {name=MN2
@@ -86,8 +104,8 @@ N 660 110 660 150 {lab=vss}
 C {lab_pin.sym} 660 150 0 1 {name=p58 sig_type=std_logic lab=vss}
 N 660 80 770 80 {lab=vss}
 C {lab_pin.sym} 770 80 0 1 {name=p60 sig_type=std_logic lab=vss}
-T {MP1, MP2, MN1, MN2 W=0.42 L=1: minimum width
-and long L for leakage. trip drives only small gates.} 240 220 0 0 0.2 0.2 {}
+T {MP1, MP2 W=1.5 L=0.5: the pull-up sets trip early in a power-up ramp.
+MN2 W=0.42 L=1: minimum width, the clear pull-down.} 240 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=MP3
 W=0.42
 L=1
@@ -151,43 +169,19 @@ N 1560 80 1670 80 {lab=vss}
 C {lab_pin.sym} 1670 80 0 1 {name=p98 sig_type=std_logic lab=vss}
 T {MP4, MN4 W=1 L=0.5: drives flag into a kit inv_2
 and 20 fF well within 1 us} 1480 220 0 0 0.2 0.2 {}
-C {capa.sym} 760 -360 0 0 {name=CW1
-m=1
-value=0.426f
-footprint=1206
-device="ceramic capacitor"}
 N 760 -390 760 -410 {lab=vdd}
 C {lab_pin.sym} 760 -410 0 1 {name=p102 sig_type=std_logic lab=vdd}
 N 760 -330 760 -290 {lab=vss}
 C {lab_pin.sym} 760 -290 0 1 {name=p104 sig_type=std_logic lab=vss}
-C {capa.sym} 760 -130 0 0 {name=CW2
-m=1
-value=0.426f
-footprint=1206
-device="ceramic capacitor"}
 N 760 -160 760 -180 {lab=vdd}
 C {lab_pin.sym} 760 -180 0 1 {name=p107 sig_type=std_logic lab=vdd}
 N 760 -100 760 -60 {lab=vss}
 C {lab_pin.sym} 760 -60 0 1 {name=p109 sig_type=std_logic lab=vss}
-C {capa.sym} 1320 -130 0 0 {name=CW3
-m=1
-value=0.426f
-footprint=1206
-device="ceramic capacitor"}
 N 1320 -160 1320 -180 {lab=vdd}
 C {lab_pin.sym} 1320 -180 0 1 {name=p112 sig_type=std_logic lab=vdd}
 N 1320 -100 1320 -60 {lab=vss}
 C {lab_pin.sym} 1320 -60 0 1 {name=p114 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 -130 0 0 {name=CW4
-m=1
-value=0.48f
-footprint=1206
-device="ceramic capacitor"}
 N 1760 -160 1760 -180 {lab=vdd}
 C {lab_pin.sym} 1760 -180 0 1 {name=p117 sig_type=std_logic lab=vdd}
 N 1760 -100 1760 -60 {lab=vss}
 C {lab_pin.sym} 1760 -60 0 1 {name=p119 sig_type=std_logic lab=vss}
-T {CW1, CW2, CW3: MP1, MP2, MP3 wells on vdd, estimated
-CW4: MP4 well on vdd, estimated} 840 -380 0 0 0.2 0.2 {}
-T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
-The combined ngspice models have no n-well to substrate diode.} -40 460 0 0 0.2 0.2 {}

@@ -29,11 +29,11 @@ C {lab_pin.sym} 20 0 0 1 {name=p24 sig_type=std_logic lab=vss}
 C {opin.sym} -40 40 0 0 {name=p25 lab=b4}
 N -40 40 20 40 {lab=b4}
 C {lab_pin.sym} 20 40 0 1 {name=p27 sig_type=std_logic lab=b4}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -150 0 0 {name=MP1
 W=0.5
 L=1
 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 280 -150 240 -150 {lab=n0}
@@ -59,11 +59,6 @@ N 320 110 320 150 {lab=vss}
 C {lab_pin.sym} 320 150 0 1 {name=p43 sig_type=std_logic lab=vss}
 N 320 80 430 80 {lab=vss}
 C {lab_pin.sym} 430 80 0 1 {name=p45 sig_type=std_logic lab=vss}
-C {capa.sym} 320 310 0 0 {name=CW1
-m=1
-value=0.45f
-footprint=1206
-device="ceramic capacitor"}
 N 320 280 320 260 {lab=vshift}
 C {lab_pin.sym} 320 260 0 1 {name=p48 sig_type=std_logic lab=vshift}
 N 320 340 320 380 {lab=vss}
@@ -98,11 +93,6 @@ N 660 110 660 150 {lab=vss}
 C {lab_pin.sym} 660 150 0 1 {name=p66 sig_type=std_logic lab=vss}
 N 660 80 770 80 {lab=vss}
 C {lab_pin.sym} 770 80 0 1 {name=p68 sig_type=std_logic lab=vss}
-C {capa.sym} 660 310 0 0 {name=CW2
-m=1
-value=0.45f
-footprint=1206
-device="ceramic capacitor"}
 N 660 280 660 260 {lab=t3}
 C {lab_pin.sym} 660 260 0 1 {name=p71 sig_type=std_logic lab=t3}
 N 660 340 660 380 {lab=vss}
@@ -137,11 +127,6 @@ N 1000 110 1000 150 {lab=vss}
 C {lab_pin.sym} 1000 150 0 1 {name=p89 sig_type=std_logic lab=vss}
 N 1000 80 1110 80 {lab=vss}
 C {lab_pin.sym} 1110 80 0 1 {name=p91 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 310 0 0 {name=CW3
-m=1
-value=0.45f
-footprint=1206
-device="ceramic capacitor"}
 N 1000 280 1000 260 {lab=t4}
 C {lab_pin.sym} 1000 260 0 1 {name=p94 sig_type=std_logic lab=t4}
 N 1000 340 1000 380 {lab=vss}
@@ -176,11 +161,6 @@ N 1340 110 1340 150 {lab=vss}
 C {lab_pin.sym} 1340 150 0 1 {name=p112 sig_type=std_logic lab=vss}
 N 1340 80 1450 80 {lab=vss}
 C {lab_pin.sym} 1450 80 0 1 {name=p114 sig_type=std_logic lab=vss}
-C {capa.sym} 1340 310 0 0 {name=CW4
-m=1
-value=0.45f
-footprint=1206
-device="ceramic capacitor"}
 N 1340 280 1340 260 {lab=t5}
 C {lab_pin.sym} 1340 260 0 1 {name=p117 sig_type=std_logic lab=t5}
 N 1340 340 1340 380 {lab=vss}
@@ -189,10 +169,7 @@ T {MP1..MP4 W=0.5 L=1: idles one tap step off,
 far below 1% of the tap string current} 1660 -170 0 0 0.2 0.2 {}
 T {MN1..MN4 W=0.5 L=1: long to keep idle leakage in fA.
 The tap current sets the speed.} 1660 60 0 0 0.2 0.2 {}
-T {MP1 runs from vshift, a latch output of its own held stiff.
+T {MP1 is pfet_01v8_lvt: b1 rises while n0 is still well above ground at a low rail and cold,
+so a dip is seen sooner. MP1 runs from vshift, a latch output of its own held stiff.
 It sees the slow edge of n0 and conducts through for milliseconds,
 which would drain a tap at the slow corner.} 1660 -340 0 0 0.2 0.2 {}
-T {CW1: MP1 well on vshift, estimated
-CW2..CW4: well on its tap, estimated} 1660 300 0 0 0.2 0.2 {}
-T {Well capacitors are estimates of 0.12 fF/um2 over a (W+1)(L+1.5) um2 well.
-The combined ngspice models have no n-well to substrate diode.} -40 460 0 0 0.2 0.2 {}
