@@ -27,7 +27,7 @@ RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
              SIGNOFF_TEMP=$(3) SIGNOFF_VDD=$(4) SIGNOFF_CORNER=$(1)
 
-.PHONY: all netlist main test tcltest signoff pending form gmin taps clean
+.PHONY: all netlist main test tcltest signoff pending form gmin crossings taps clean
 .SECONDARY:
 
 all: main
@@ -47,9 +47,11 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(CURDIR)/build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-build/cells.spice: $(NETLISTS)
+# Standalone runs take the divider's schematic and the core as extracted
+# from its layout, as the sign-off configuration does.
+build/cells.spice: build/xschem/brw_divider.spice build/extracted/brw_core.spice
 	@mkdir -p build
-	{ cat $(NETLISTS); awk 'tolower($$0) ~ /^\.subckt sky130_fd_sc_hd__inv_2 / {keep = 1} keep {print} keep && /^\.ends/ {exit}' $(STDCELLS); } > $@
+	{ cat $^; awk 'tolower($$0) ~ /^\.subckt sky130_fd_sc_hd__inv_2 / {keep = 1} keep {print} keep && /^\.ends/ {exit}' $(STDCELLS); } > $@
 
 $(SPICEINIT):
 	@mkdir -p $(dir $@)
@@ -62,8 +64,25 @@ build/$(1)/header.spice:
 	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500\n.temp $(3)\n.param vdd=$(4)\n' > $$@
 endef
 $(eval $(call header,tt,tt,27,1.8))
-$(eval $(call header,ss_cold,ss,0,1.62))
-$(eval $(call header,ff_hot,ff,70,1.98))
+
+# header_split NAME FET RES CAP TEMP VDD, for passives apart from the devices
+define header_split
+build/$(1)/header.spice:
+	@mkdir -p build/$(1)
+	{ printf '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n'; \
+	  for part in continuous/parameters_fet_$(2) continuous/parameters_res_$(3) continuous/parameters_cap_$(4) \
+	      continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	      continuous/models_resistors continuous/models_capacitors corners/$(2) corners/$(2)/specialized_cells \
+	      rescap/res_$(3)__cap_$(4) rescap/res_$(3)__cap_$(4)__lin; do \
+	    printf '.include $(KIT)/libs.tech/combined/%s.spice\n' $$$$part; done; \
+	  printf '.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500\n.temp $(5)\n.param vdd=$(6)\n'; } > $$@
+endef
+$(eval $(call header_split,ss_cold,ss,high,high,0,1.62))
+$(eval $(call header_split,ff_hot,ff,low,low,70,1.98))
+$(eval $(call header_split,cross_ss_cold,ss,high,high,0,1.62))
+$(eval $(call header_split,cross_ff_hot_low,ff,low,low,70,1.62))
+$(eval $(call header_split,cross_ss_low_rc,ss,low,low,0,1.62))
+$(eval $(call header_split,cross_ff_high_rc,ff,high,high,70,1.98))
 
 build/ss_cold_gmin19/header.spice: build/ss_cold/header.spice
 	@mkdir -p $(dir $@)
@@ -118,6 +137,9 @@ $(CORE_GDS): layout/brw_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/brw_core.tcl < /dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
+build/extracted/brw_core.spice: $(CORE_GDS) $(CORE_LVS)
+	signoff extract signoff/brw_core.toml brw_core
+
 $(CORE_LVS): $(CORE_LEAVES:%=build/xschem/%.spice) spice/brw_core.spice
 	@mkdir -p $(dir $@)
 	cat $^ > $@
@@ -137,6 +159,20 @@ form: $(SPICEINIT)
 gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
 	$(call RUN,ss_cold,gmin17,0,1.62) tclsh benches/trim.tcl
 	$(call RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
+
+# Crossings of the specification's ranges: each bench runs once at slow and
+# cold, fast and hot at the lowest rail, and passives against devices.
+CROSSINGS := cross_ss_cold cross_ff_hot_low cross_ss_low_rc cross_ff_high_rc
+
+crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
+	$(call RUN,cross_ss_cold,function,0,1.62) tclsh benches/function.tcl
+	$(call RUN,cross_ss_cold,events,0,1.62) tclsh benches/events.tcl
+	$(call RUN,cross_ff_hot_low,function,70,1.62) tclsh benches/function.tcl
+	$(call RUN,cross_ff_hot_low,events,70,1.62) tclsh benches/events.tcl
+	$(call RUN,cross_ss_low_rc,function,0,1.62) tclsh benches/function.tcl
+	$(call RUN,cross_ss_low_rc,events,0,1.62) tclsh benches/events.tcl
+	$(call RUN,cross_ff_high_rc,function,70,1.98) tclsh benches/function.tcl
+	$(call RUN,cross_ff_high_rc,events,70,1.98) tclsh benches/events.tcl
 
 taps: $(STANDALONE) build/ss_cold/header.spice build/ff_hot/header.spice
 	$(call RUN,ss_cold,taps,0,1.62) tclsh benches/taps.tcl

@@ -254,3 +254,165 @@ operating point. The trip is interpolated between the two points where
 ``b1`` switches, so it is good to about 1 mV and a step to about 2 mV.
 A corner takes 2.5 minutes at tt and 5 to 6 minutes at ss_cold and sf
 (standalone ``divider``), and no run has stopped since.
+
+14. Benches that started from an operating point
+================================================
+
+The command benches started every probe from an operating point with
+``clear`` held, which the product never sees, and so missed R1 and R2 of
+the design review. Fix: the simulated tester runs one transient from a
+power-up through every probe, pausing at each read, and the protocol's
+``clear`` and ``flag`` carry the clear width and the wait. The trip that
+``trim`` and ``drift`` print is the rail at which the flag sets while the
+rail falls at 1 mV/ms after a 5 ms clear at 1.8 V. On the first circuit the
+new benches gave a 45.2 mV step-trip error at sf and 30.6 mV at ss_cold
+(``signoff sim step_trip``, first circuit).
+
+15. Trim step at sf and fs
+==========================
+
+The sf and fs corners move the load and the input nfet the opposite way,
+so one corner's steps widen while the range must still reach the other
+corner's trip at 1.45 V. With steps graded uniform at sf, the average step
+that the range allows was computed from the stage alone, with an ideal sense
+ratio and the trip where ``n0`` falls through half the rail, for the sizes
+in the following table (standalone stage decks, not kept).
+
+==========================  =========  ======  ===================
+Input nfet                  Load pfet  Offset  Average sf step (mV)
+==========================  =========  ======  ===================
+W=24 L=2 nf=2               W=1 L=2    0.45    28.0
+W=24 L=2 nf=2               W=4 L=8    0.45    19.1
+W=24 L=2 nf=2               W=2 L=8    0.45    20.9
+W=24 L=2 nf=2               W=4 L=4    0.45    21.9
+W=24 L=1 nf=2               W=4 L=8    0.45    19.8
+W=8 L=2                     W=4 L=8    0.45    22.9
+W=48 L=1 nf=4               W=4 L=8    0.50    21.3
+==========================  =========  ======  ===================
+
+The narrow load of the first circuit moves most across the skew corners. A
+load of W=4 L=8 narrows the spread, and a stronger input nfet lowers the
+sense ratio, which narrows it again. Attempt 5 of the step rows below
+(entry 9 held attempts 1 to 4) took W=24 L=1 with the load 0.45 of the rail
+below its source, which gave 21.4 mV at sf, 20.3 mV at ff_hot and 17.2 mV
+at tt, but the ss_cold dip then took 6.8 ms (entry 16). Attempt 6 keeps the
+wide load at half the rail below its source with the input nfet W=48 L=1
+nf=4. The taps were graded twice on the measured sf trips of the whole
+circuit, so that the sf steps are equal, and the range reaches the fs trip
+at code 28. The figures of this revision are in the README.
+
+16. Slow dip at ss_cold with the wide load
+==========================================
+
+The wide load of entry 15 carries 4.9 pA at the trip at ss_cold against
+32.5 pA for the narrow load of the first circuit (operating point of the
+load alone at 0.55 of 1.45 V), so a dip to 1.25 V set the flag only after
+6.8 ms (``signoff sim events`` at ss_cold). Fix: the load's gate sits half
+the rail below its source, which raises its current at the trip 8.2 times,
+the input nfet is doubled to keep the sense ratio low, and the first
+shifting inverter's pull-up is ``pfet_01v8_lvt``, so that ``b1`` rises while
+``n0`` is still well above ground. The dip then took 2.2 ms and, with the
+low-threshold pull-up, 1.7 ms at code 12 (standalone transient at ss_cold).
+
+17. Sense and bias after a rail step
+====================================
+
+Each divider node carried a MIM to ``vdd`` sized against an ideal 3.55 fF
+well estimate, so at the capacitor corners the nodes landed off their
+ratio by up to 10 mV after a step (case D1), and ``sense`` carried the
+input gate on whichever tap the code selects. Fix, in three parts:
+
+- Every node has a MIM to ``vdd`` and a MIM to ``vss`` of about 20 times its
+  well, in the node's incremental ratio (the change of its voltage over the
+  change of the rail, from 1.45 to 1.8 V), averaged over ss_cold and sf,
+  where the string is slowest. The smaller MIM of a pair is square and the
+  larger has the same perimeter to area ratio, so the kit's edge bias
+  cancels. The first attempt sized the pairs from the design ratios, and
+  the string then drifted 2 to 5 mV after the step at ss_cold.
+- ``bias`` sits on ten 5 um unit MIMs to each rail, with an accumulation
+  pfet to ``vdd`` (MB) that matches the dummy load on ``trip`` and one to
+  ``vss`` (MB2) that matches the load's own gate, so the MOS part holds half
+  the rail as the MIMs do. A trim MIM centres it between ss_cold and sf.
+- The tree switches are L=0.15, because the channels of the switches that
+  are on couple ``sense`` to the trim lines, and small MIMs on the tree's
+  inner nodes balance the input nfet's drain overlap for the codes that
+  select them. A first fit that put some of them toward ``vdd`` overshot six
+  to ten times, because a capacitor toward ``vdd`` weighs (1 - k)/k times
+  one toward ``vss`` on a node at ratio k.
+
+The divider now has about 20 pF of MIM. Right after a step from 1.98 to
+1.70 V, ``sense`` lands within 2.2 mV of its settled value and ``bias``
+within 0.8 mV, and 3 ms later they are within 1 mV at ss_cold (standalone
+step transients, not kept). The row itself is ``step_trip_agreement``.
+
+18. Charge from n0 onto sense
+=============================
+
+In the trim at sf, code 1 read set at 1.45 V although its trip is 5 mV
+below (``signoff sim trim`` at sf). While the part is tripped, ``n0`` sits
+at ground and its 12 fF of drain overlap on the input nfet has pulled
+``sense`` down, and the string restores ``sense`` while it waits. At the
+clear ``n0`` rises and pushes ``sense`` 7 to 8 mV above its ratio (sequence
+transient at sf, codes 31, 15, 7, 3, 1). Fix: MM, an nfet of 48 um of gate
+edge with source and drain on ``trip``, which swings opposite to ``n0``, so
+the two charges cancel. Code 1 then reads clear and code 2 set.
+
+19. Power-up after a short outage
+=================================
+
+A 0 V outage followed by a 100 us ramp left the flag clear at ss_cold
+(case R1). ``b4`` keeps 0.3 to 0.6 V through the outage, so the NOR's b4
+pull-down conducts early in the ramp, and the latch pull-ups raise
+``vlatch`` before the NOR can raise ``trip``. The attempts at ss_cold, code
+12, are given in the following table (standalone outage transients, not
+kept); each cell is the flag 2 ms after the ramp.
+
+=======  ===========================================================  ========  ========  ========
+Attempt  Change                                                       10 us     100 us    1 ms
+=======  ===========================================================  ========  ========  ========
+1        none                                                         0 V       0 V       0 V
+2        MIM of 20 x 20 um from ``vdd`` to ``trip``                   0 V       1.62 V    1.62 V
+3        MIM of 15 x 15 um, NOR pull-up W=1.5 L=0.5, b4 pull-down     0 V       0 V       1.62 V
+         L=4
+4        as 3 with the b4 pull-down two devices of L=8 in series      0 V       1.62 V    1.62 V
+5        as 4 with a pull-down in series gated by ``vlatch``          0 V       0 V       1.62 V
+6        as 4 with a low-threshold clamp from ``trip`` to ground      0 V       1.62 V    1.62 V
+7        as 4 with a weak first inverter                              0 V       1.62 V    1.62 V
+=======  ===========================================================  ========  ========  ========
+
+Attempt 4 is built. The 10 us outage still fails at ss_cold, because the
+MIM pulls ``trip`` about 0.4 V below ground when the rail falls in 1 us, and
+over 10 us too little of that charge leaks away for the ramp to lift
+``trip`` clear of the latch pull-ups. The other corners set the flag for
+all three outages.
+
+20. Simulator floor of the divider
+==================================
+
+At ss_cold the DC trips moved 3.4, 8.3 and 16 mV at codes 0, 13 and 31
+between ``gmin`` 1e-15 and 1e-17, because ``gmin`` on 175 nodes takes a
+percent of the string's picoamperes. Between 1e-17 and 1e-19 codes 13 and
+31 agree within 1.1 mV (standalone DC sweeps at ss_cold). The sign-off
+``gmin`` is now 1e-17. Code 0 at 1e-19 converged to a solution with
+``bias`` 1% off its ratio, which is a solver fault and not a trip.
+
+21. False DC solutions past the trip
+====================================
+
+In a DC sweep the chain flips within one step just past the trip, and at
+ss_cold Newton could settle there on a solution with ``bias`` at 0.49 of
+the rail instead of 0.547, so the trip read from ``b1`` jumped up to 30 mV
+between neighbouring codes (standalone DC sweeps at ss_cold). The trip is
+now where ``n0`` falls through half of ``vlatch``, which comes before the
+flip, and Newton gets 500 iterations (``itl1`` and ``itl2``). Three
+windows on the same code then agree within 0.13 mV.
+
+22. Extracted wells of the tap string
+=====================================
+
+The drawn core's tap nodes carry 4.4 fF to ``vss`` and the taps ``t3`` to
+``t5`` 8 to 10 fF, against the schematic's estimate of 4.66 fF, and the
+MIM plate that the tap MIMs share adds 0.8 to 5.8 fF toward ``vlatch``.
+The tap MIMs were sized again from the extraction, and the estimated
+capacitors left the core's schematics, whose wells now come from the
+layout.

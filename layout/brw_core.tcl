@@ -8,11 +8,15 @@
 
 # W is the width of all fingers together. latch.MU sizes all twenty tap-string
 # units and the two dummies, and the tap row expects one finger per unit.
+# input.MM is drawn as nf single-finger devices in parallel, because the
+# generator puts the gate contacts of a multi-finger 0.15 um gate at
+# alternate ends and sense would have to reach round to the far one.
 #   device          model                       w      l   nf
 set sizes {
     input.MP1       pfet_01v8                   4      8    1
     input.MP2       pfet_01v8                   4      8    1
     input.MN1       nfet_01v8                  48      1    4
+    input.MM        nfet_01v8                  24   0.15    2
     shifter.MP1     pfet_01v8_lvt             0.5      1    1
     shifter.MN1     nfet_01v8                 0.5      1    1
     shifter.MP2     pfet_01v8                 0.5      1    1
@@ -29,20 +33,18 @@ set sizes {
     latch.MC3       pfet_01v8                   2      2    1
     latch.MC4       pfet_01v8                   2      2    1
     latch.MC5       pfet_01v8                   2      2    1
-    latch.XCA6      cap_mim_m3_1             1.07   1.07    1
-    latch.XCA7      cap_mim_m3_1             1.22   1.22    1
-    latch.XCA8      cap_mim_m3_1             1.38   1.38    1
-    latch.XCA9      cap_mim_m3_1             1.54   1.54    1
-    latch.XCA10     cap_mim_m3_1             1.72   1.72    1
-    latch.XCA11     cap_mim_m3_1             1.92   1.92    1
-    latch.XCA12     cap_mim_m3_1             2.14   2.14    1
-    latch.XCA13     cap_mim_m3_1              2.4    2.4    1
-    latch.XCA14     cap_mim_m3_1             2.71   2.71    1
-    latch.XCA15     cap_mim_m3_1             4.18   4.18    1
-    latch.XCA16     cap_mim_m3_1             3.59   3.59    1
-    latch.XCA17     cap_mim_m3_1              5.8    5.8    1
-    latch.XCA18     cap_mim_m3_1             5.46   5.46    1
-    latch.XCA19     cap_mim_m3_1            10.75  10.75    1
+    latch.XCA8      cap_mim_m3_1             1.06   1.06    1
+    latch.XCA9      cap_mim_m3_1             1.19   1.19    1
+    latch.XCA10     cap_mim_m3_1             1.33   1.33    1
+    latch.XCA11     cap_mim_m3_1             1.49   1.49    1
+    latch.XCA12     cap_mim_m3_1             1.67   1.67    1
+    latch.XCA13     cap_mim_m3_1             1.87   1.87    1
+    latch.XCA14     cap_mim_m3_1             2.12   2.12    1
+    latch.XCA15     cap_mim_m3_1              3.4    3.4    1
+    latch.XCA16     cap_mim_m3_1             2.82   2.82    1
+    latch.XCA17     cap_mim_m3_1             4.61   4.61    1
+    latch.XCA18     cap_mim_m3_1              4.3    4.3    1
+    latch.XCA19     cap_mim_m3_1             9.67   9.67    1
     restorer.MP1    pfet_01v8                 1.5    0.5    1
     restorer.MP2    pfet_01v8                 1.5    0.5    1
     restorer.MP3    pfet_01v8                0.42      1    1
@@ -69,8 +71,8 @@ set options {
 # Ratio capacitors from left to right over the tap row. A pair {A B} stacks
 # the narrower B under A, and A's lead passes down beside B.
 set band {
-    latch.XCA19 latch.XCA15 latch.XCA6 latch.XCA7 latch.XCA8 latch.XCA9
-    latch.XCA10 latch.XCA11 latch.XCA12 latch.XCA13
+    latch.XCA19 latch.XCA15 latch.XCA8 latch.XCA9 latch.XCA10 latch.XCA11
+    latch.XCA12 latch.XCA13
     {latch.XCA17 latch.XCA14} {latch.XCA18 latch.XCA16}
 }
 
@@ -92,6 +94,13 @@ set unit_pitch 2.56
 
 foreach {name model w l nf} $sizes {
     set size($name) [list $model $w $l $nf]
+}
+
+lassign $size(input.MM) model w l count
+set cancel {}
+for {set index 0} {$index < $count} {incr index} {
+    set size(input.MM$index) [list $model [expr {double($w) / $count}] $l 1]
+    lappend cancel input.MM$index
 }
 
 # ----------------------------------------------------------------------------
@@ -353,6 +362,9 @@ set smalls {shifter.MN1 shifter.MN2 shifter.MN3 shifter.MN4 latch.MNL latch.MNS
             restorer.MN2 restorer.MN3 restorer.MN4}
 
 set height [expr {2 * [mos input.MN1 diff]}]
+foreach name $cancel {
+    set height [expr {$height + 0.27 + 2 * [mos $name diff]}]
+}
 foreach name [concat $talls $smalls] {
     set height [expr {max($height, 2 * [mos $name diff])}]
 }
@@ -431,13 +443,25 @@ wire metal2 0.3 $x $y $x $approach_y $trip_x $approach_y $trip_x $trip_y
 lassign [footprint input.MN1 270 0] x1
 place input.MN1 [expr {1.45 - $x1}] $input_y 270
 
-# sense on the joined gate contacts, sources to a bar on the far side
+# MM's fingers under MN1, on the same gate centre line
+lassign [at input.MN1 0 0] x y
+set y [expr {$y - [mos input.MN1 diff]}]
+foreach name $cancel {
+    set y [expr {$y - 0.27 - [mos $name diff]}]
+    place $name $x $y 270
+    set y [expr {$y - [mos $name diff]}]
+}
+
+# sense on the joined gate contacts of MN1 and MM, MN1's sources to a bar
+# on the far side
 set fingers [lindex $size(input.MN1) 3]
 set pitch [expr {[mos input.MN1 contact 1] - [mos input.MN1 contact 0]}]
 set span [expr {($fingers - 1) * $pitch / 2.0 + [mos input.MN1 padhalf]}]
 lassign [gate input.MN1] sense_x
 set sense_y [expr {$input_y + ($fingers - 1) * $pitch / 2.0}]
-rect metal1 [expr {$sense_x - 0.115}] [expr {$input_y - $span}] [expr {$sense_x + 0.115}] [expr {$input_y + $span}]
+set last [lindex $cancel end]
+lassign [gate $last] - y
+rect metal1 [expr {$sense_x - 0.115}] [expr {$y - [mos $last padhalf]}] [expr {$sense_x + 0.115}] [expr {$input_y + $span}]
 via via1 $sense_x $sense_y
 wire metal2 0.3 $sense_x $sense_y 0.15 $sense_y
 
@@ -448,6 +472,14 @@ for {set index 0} {$index <= $fingers} {incr index 2} {
     rect metal1 [expr {$row_end - 0.2}] [expr {$y - 0.115}] [expr {$bar_x + 0.115}] [expr {$y + 0.115}]
 }
 wire metal1 0.23 $bar_x $rail_y $bar_x [lindex [contact input.MN1 $fingers] 1]
+
+# MM's stripes joined inside MN1's source bar, trip leaves below them
+set cancel_x [expr {$row_end - 0.2}]
+lassign [contact [lindex $cancel 0] 1] - y1
+lassign [contact $last 0] - y2
+set cancel_y [expr {$y2 - 0.55}]
+wire metal1 0.23 $cancel_x $y1 $cancel_x $cancel_y
+via via1 $cancel_x $cancel_y
 
 lassign [footprint shifter.MN1 90v 0] x1
 lassign [footprint shifter.MP1 90 1] x2 y2
@@ -502,6 +534,13 @@ foreach {pfet nfet} {latch.MPL latch.MNL latch.MPS latch.MNS} {
         via via1 $x $trip_y
     }
 }
+
+# trip from MM along the foot of the nfet row to MNL's gate, clear of the
+# load pair and its bias stub
+lassign [gate latch.MNL] x y
+wire metal2 0.3 $cancel_x $cancel_y $x $cancel_y $x $y
+via via1 $x $y
+
 lassign [gate latch.MNS] x
 set vdd_xa [expr {$x + 0.6}]
 ring n $vdd_x1 $vdd_y1 $vdd_xa $vdd_y2
