@@ -27,7 +27,7 @@ RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
              SIGNOFF_TEMP=$(3) SIGNOFF_VDD=$(4) SIGNOFF_CORNER=$(1)
 
-.PHONY: all netlist main test tcltest signoff pending form gmin crossings taps clean
+.PHONY: all netlist main test tcltest signoff pending form gmin crossings clean
 .SECONDARY:
 
 all: main
@@ -61,7 +61,7 @@ $(SPICEINIT):
 define header
 build/$(1)/header.spice:
 	@mkdir -p build/$(1)
-	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500\n.temp $(3)\n.param vdd=$(4)\n' > $$@
+	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(3)\n.param vdd=$(4)\n' > $$@
 endef
 $(eval $(call header,tt,tt,27,1.8))
 
@@ -75,7 +75,7 @@ build/$(1)/header.spice:
 	      continuous/models_resistors continuous/models_capacitors corners/$(2) corners/$(2)/specialized_cells \
 	      rescap/res_$(3)__cap_$(4) rescap/res_$(3)__cap_$(4)__lin; do \
 	    printf '.include $(KIT)/libs.tech/combined/%s.spice\n' $$$$part; done; \
-	  printf '.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500\n.temp $(5)\n.param vdd=$(6)\n'; } > $$@
+	  printf '.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(5)\n.param vdd=$(6)\n'; } > $$@
 endef
 $(eval $(call header_split,ss_cold,ss,high,high,0,1.62))
 $(eval $(call header_split,ff_hot,ff,low,low,70,1.98))
@@ -174,9 +174,6 @@ crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
 	$(call RUN,cross_ff_high_rc,function,70,1.98) tclsh benches/function.tcl
 	$(call RUN,cross_ff_high_rc,events,70,1.98) tclsh benches/events.tcl
 
-taps: $(STANDALONE) build/ss_cold/header.spice build/ff_hot/header.spice
-	$(call RUN,ss_cold,taps,0,1.62) tclsh benches/taps.tcl
-	$(call RUN,ff_hot,taps,70,1.98) tclsh benches/taps.tcl
 
 clean:
 	rm -rf build

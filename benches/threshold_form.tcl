@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 #
 # Form A is the load gate held below its source: the load's source is on
-# the rail and its gate on 0.55 of the rail. Form B is the load gate on its
+# the rail and its gate on half the rail. Form B is the load gate on its
 # own source, with a divider whose lower section leaks with a lower
 # activation energy. Both use an ideal divider ratio for sense, so that the
 # figures belong to the input stage and the divider alone.
@@ -23,10 +23,10 @@ set temperatures {0 27 70}
 # Form A at the sense ratio that gives about 1.45 V at tt and 27 C.
 set formA {
 vrail rail 0 1.45
-esense sense 0 rail 0 0.1265
-ebias  bias  0 rail 0 0.5526
-xn n0 sense 0 0 sky130_fd_pr__nfet_01v8 w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xp n0 bias rail rail sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+esense sense 0 rail 0 0.1066
+ebias  bias  0 rail 0 0.5
+xn n0 sense 0 0 sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=48.58 ps=73.16
+xp n0 bias rail rail sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 }
 
 # Form B: switching point of the plain stage, and the unit currents of the

@@ -48,3 +48,50 @@ No.  Failing case                                Severity  Fix                  
 The review found no fault in the chain's polarity, the latch's two states or
 the clear path. The whole-circuit sequence at tt (``function`` bench) walks
 through power-up, clear, dip, hold and clear with no wrong flag level.
+
+3. Second round: the first transistor circuit
+=============================================
+
+The first transistor circuit was run as a product is used, from a power-up
+and a finite clear, and the plan was read again with its netlists. The
+cases and what this revision does about them are given in the following
+table. The covering rows are project rows of the sign-off configuration
+unless they are rows of the specification.
+
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================
+Case  Failing case                                    Severity  Fix                                              Covered by                                            Status
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================
+R1    A 0 V outage of 10 us to 1 ms then a 100 us     breaks    MIM capacitor from the rail to ``trip`` (CT);    ``outage_sets_flag`` at every corner                  @R1@
+      ramp leaves the flag clear at ss_cold                     weak two-device b4 pull-down in the NOR;
+                                                                stronger NOR pull-up
+R2    ``sense`` settles over tens of ms at sf; the    breaks    Every divider node on a MIM pair in its          ``step_trip_agreement``, ``dip_sets_flag`` right       @R2@
+      benches hid it by starting from an operating              incremental ratio; benches start from a           after a 5 ms clear
+      point with ``clear`` held                                 power-up and a 5 ms clear
+R3    The trim probe reads another part than the      gap       Tester with one history from power-up; the       tcltest cases of the tester's words; ``trim``         @R3@
+      one in use (C1)                                           protocol's clear carries its width and the read
+                                                                its wait
+R4    The tap string has no MOS decoupling            gap       MC3 to MC5, gate on ``vlatch`` and body on the   the schematic; ``function_every_corner``              Built; MC3 to MC5 in ``brw_latch`` and drawn
+      capacitors                                                tap, beside the MIM ratio capacitors
+R5    The divider bench started some sweeps from      gap       The trip is where ``n0`` falls through half of   ``trim_step`` with no fallback note                   @R5@
+      ngspice's transient fallback                              ``vlatch``; Newton gets 500 iterations
+C1    Trim and bisection share a clear-settling       gap       As R3; the trip is the slow falling ramp,         ``trim``, ``drift``                                   @C1@
+      error                                                     never a bisection with the trim's probe
+C2    A rise from 1.62 to 1.98 V with the flag        breaks    Held already in the first circuit; kept as rows   ``rise_no_false_set``, ``fall_no_false_set``           @C2@
+      clear sets it
+C3    Trim range and 25 mV step cannot both hold at   breaks    Load W=4 L=8 and input nfet W=48 L=1 at half     ``trim_step``, ``untrimmed_code``                     @C3@
+      sf and fs                                                 the rail below its source; divider graded for
+                                                                uniform steps at sf
+C4    Stored tap charge brings the flag up clear      breaks    As R1                                            ``outage_sets_flag``                                  @C4@
+      after a short outage
+D1    MIM against a fixed well cannot hold ``bias``   breaks    Like-capacitor MIM pairs 20 times the well;      ``step_trip_agreement``                               @D1@
+      and ``sense`` across the capacitor corners                ``bias`` on unit MIMs with its MOS loads
+                                                                balanced; tree-node MIMs for the selected code
+D2    Grading 1/k linearly gives uneven steps         breaks    Taps graded on the measured sf trips so that     ``trim_step``                                         @D2@
+                                                                the sf steps are equal
+D3    A falling-step trim probe departs from the      gap       The trim holds the rail at 1.45 V; the trip is   ``trim``, ``drift``                                   @D3@
+      specified procedure                                       the slow falling ramp
+D4    After an outage ``n0`` survives; the top MOS    breaks    As R1; MC5 is small beside the MIM at ``t5``     ``outage_sets_flag``                                  @D4@
+      capacitor is in depletion
+D5    A core bench with ideal ``sense`` and ``bias``  gap       Load and dummy side by side, ``bias`` a short    ``core_function`` with the divider's netlist           @D5@
+      cannot see layout coupling onto ``bias``                  stub; the core bench takes the divider netlist
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================

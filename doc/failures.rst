@@ -49,6 +49,20 @@ nfet, drifted +29 and -43 mV at tt over the same range (``make form``,
 first circuit). The gate was moved to 0.55 of the rail for speed
 (entry 8).
 
+The stage of this revision (input nfet W=48 L=1 nf=4, load W=4 L=8 with its
+gate at half the rail, sense at 0.1066 of the rail) gives the form A trips
+in the following table (``make form``, this revision). Its drift at tt is
+-17 and +38 mV, and its sf and fs spread at 27 C is +0.21 and -0.18 V
+(entries 15 and 16).
+
+======  ======  ======  ======
+Corner  0 C     27 C    70 C
+======  ======  ======  ======
+tt      1.433   1.450   1.489
+sf      1.626   1.657   1.712
+fs      1.259   1.266   1.287
+======  ======  ======  ======
+
 2. Leakage of narrow lvt units
 ==============================
 

@@ -35,24 +35,13 @@ sign-off options, which must then be checked at 1e-19, or a divider that
 carries more current; neither is made yet, and the item stands in the
 pending list.
 
-2. Tap loading (``make taps``)
-==============================
+2. Tap loading
+==============
 
 The tap levels of the armed macro at code 13 were compared with those of
-the divider and the latch alone, whose strings then carry no load but
-their own. The differences in millivolts are given in the following
-table.
-
-=======  =================  =================
-Tap      ss_cold (1.62 V)   ff_hot (1.98 V)
-=======  =================  =================
-sense    +0.031             0.000
-bias     +0.067             0.000
-t3       -0.508             -0.008
-t4       -0.428             -0.008
-t5       -0.198             -0.007
-=======  =================  =================
-
-The trip depends on ``sense`` and ``bias`` alone, and both carry no DC
-load, so their errors are below 0.1 mV. The supply taps t3 to t5 sag by at
-most 0.51 mV, 0.04% of their level, under the idle shifting inverters.
+the divider and the latch alone on the first circuit (``make taps`` of that
+revision): ``sense`` and ``bias`` moved under 0.07 mV and the supply taps
+sagged by at most 0.51 mV at ss_cold. The target is no longer kept, because
+the drawn core is simulated as one extracted netlist in which the latch is
+not a cell of its own. The ``divider`` bench loads the string with the whole
+extracted core at every corner.

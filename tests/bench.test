@@ -146,4 +146,23 @@ test bench-setting-missing {A missing environment setting is an error} -body {
     ::brw::bench::setting nosuch
 } -returnCodes error -result {SIGNOFF_NOSUCH is not set}
 
+
+# ----------------------------------------------------------------------------
+# Divider ratios
+# ----------------------------------------------------------------------------
+
+# Widths 10, 5 and 10 give drops of 1, 2 and 1 parts in 4.
+test bench-ratios-known-answer {Each node's share follows the inverse unit widths} -body {
+    set ratios [::brw::bench::unitRatios [readCase divider_units.spice]]
+    list [format %.4f [dict get $ratios a]] [format %.4f [dict get $ratios bias]] [dict size $ratios]
+} -result {0.2500 0.7500 2}
+
+test bench-ratios-broken-string {A string with a missing unit is an error} -body {
+    ::brw::bench::unitRatios [readCase divider_units_broken.spice]
+} -returnCodes error -match glob -result {the string breaks off at node a}
+
+test bench-ratios-no-divider {A netlist without the divider is an error} -body {
+    ::brw::bench::unitRatios [readCase ngspice_measures.txt]
+} -returnCodes error -match glob -result {no divider unit starts at vss}
+
 cleanupTests

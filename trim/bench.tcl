@@ -109,6 +109,57 @@ proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
 }
 
 # ----------------------------------------------------------------------------
+# Divider ratios
+# ----------------------------------------------------------------------------
+
+# The share of the rail at each node of the divider's string, from the
+# units' widths: a unit's drop is taken as inverse to its width. The units
+# are the lvt pfets whose gate, source and body share one node.
+proc ::brw::bench::unitRatios {netlist} {
+    set inside 0
+    set above [dict create]
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\.subckt\s+brw_divider\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {$inside && [regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__pfet_01v8_lvt\s.*\mw=([0-9.eE+-]+)} $line -> drain gate source body width]} {
+            if {$gate ne $source || $gate ne $body} {
+                continue
+            }
+            if {[dict exists $above $drain]} {
+                error "two units hang from node $drain"
+            }
+            dict set above $drain [list $gate [expr {1.0 / $width}]]
+        }
+    }
+    if {![dict exists $above vss]} {
+        error "no divider unit starts at vss"
+    }
+    set node vss
+    set total 0.0
+    set chain {}
+    while {$node ne "vdd"} {
+        if {![dict exists $above $node]} {
+            error "the string breaks off at node $node"
+        }
+        lassign [dict get $above $node] node resistance
+        set total [expr {$total + $resistance}]
+        lappend chain $node $total
+    }
+    set ratios [dict create]
+    foreach {node sum} $chain {
+        if {$node ne "vdd"} {
+            dict set ratios $node [expr {$sum / $total}]
+        }
+    }
+    return $ratios
+}
+
+# ----------------------------------------------------------------------------
 # Trim tester
 # ----------------------------------------------------------------------------
 
@@ -195,8 +246,7 @@ proc ::brw::bench::slowTrip {code} {
         "stop when v(flag) > [expr {0.9 * $floor}]" \
         "resume" \
         "let half = v(vdd) / 2" \
-        "meas tran trip_time when v(flag)=half rise=1 from=$begin" \
-        "meas tran trip_v find v(vdd) at=trip_time"]
+        "meas tran trip_v find v(vdd) when v(flag)=half rise=1 from=$begin"]
     set log [transient slow $supply [dict get $start clear] $code $control {v(flag) v(vdd)}]
 
     if {[value $log armed_flag_v] > 0.1 * $top} {

@@ -9,24 +9,38 @@ dipped while the core slept. No bandgap or bias circuit runs.
 
 ## 1. Design
 
-The rail is divided by a 5-bit trimmable string of 162 off-state
+The rail is divided by a 5-bit trimmable string of 175 off-state
 `pfet_01v8_lvt` units. The selected tap (`sense`) drives a leakage-mode
-common-source stage, an `nfet_01v8` against an off-state `pfet_01v8` load
-whose gate (`bias`, a node of the same string at 0.55 of the rail) sits 0.45
-of the rail below its source. The stage's own switching point is the
-threshold, so no reference or bias circuit runs. Four inverters lift the
-decision to the rail, and the restorer makes a full-swing flag and takes the
-clear. The latch inverter drives `vlatch`, which sources the input stage and
-tops an off-state PMOS tap string that supplies the last three inverters
-(taps t3 to t5), and a second latch inverter drives `vshift`, the supply of
-the first inverter. A trip removes every stage's supply,
-so the macro latches and draws only leakage until a clear arrives.
+common-source stage, an `nfet_01v8` (W=48 L=1) against an off-state
+`pfet_01v8` load (W=4 L=8) whose gate (`bias`, a node of the same string at
+half the rail) sits half the rail below its source. The stage's own
+switching point is the threshold, so no reference or bias circuit runs.
+Four inverters lift the decision to the rail, and the restorer makes a
+full-swing flag and takes the clear. The latch inverter drives `vlatch`,
+which sources the input stage and tops an off-state PMOS tap string that
+supplies the last three inverters (taps t3 to t5), and a second latch
+inverter drives `vshift`, the supply of the first inverter. A trip removes
+every stage's supply, so the macro latches and draws only leakage until a
+clear arrives.
 
-MIM capacitors from the divider's nodes to `vdd`, and from the tap string's
-nodes to `vlatch`, hold every node on its ratio during a rail step, because
-the strings' own time constants reach 100 ms at the slow cold corner. A
-dummy of the input load on `trip` cancels the charge that the load's gate
-takes when `vlatch` switches.
+Every divider node sits on a pair of MIM capacitors, one to each rail, in
+the ratio at which the node moves with the rail, and about twenty times its
+well, so that a rail step lands `sense` and `bias` on their ratio at once
+at both capacitor corners. The string's own time constants reach seconds at
+the slow cold corner and could not correct them. Small MIMs on the
+switch tree's inner nodes balance the input nfet's gate for the codes that
+select them, and `bias` carries MOS capacitors that match the load and its
+dummy. A dummy of the input load on `trip` cancels the charge that the
+load's gate takes when `vlatch` switches, and a second dummy (MM) cancels
+the charge that `n0` couples onto `sense`. A MIM capacitor from the rail to
+`trip` makes `trip` lead `vlatch` on a power-up ramp, so the flag comes up
+set. The tap string carries MOS decoupling capacitors and MIM ratio
+capacitors toward `vlatch`.
+
+The comparator-latch core (`brw_input`, `brw_shifter`, `brw_latch`,
+`brw_restorer`) is drawn in Magic by `layout/brw_core.tcl` and every bench
+simulates it as extracted. The divider stays a schematic. The layout is
+shown in `doc/brw_core.png`.
 
 The block diagram is shown below.
 
@@ -35,7 +49,7 @@ The block diagram is shown below.
              |
    +---------+----------+        +-------------------------------------------------+
    | brw_divider         | sense  | brw_core                                        |
-   | 162 lvt units,      |------->| brw_input --n0--> brw_shifter --b4--+           |
+   | 175 lvt units,      |------->| brw_input --n0--> brw_shifter --b4--+           |
    | 5-level NMOS tree,  | bias   |  (load on vlatch)  (vshift, t3..t5) |           |
    | MIM ratio caps      |------->|        ^                 ^          v           |
    +---------------------+        |        | vlatch  vshift, t3..t5  brw_restorer --+--> flag
@@ -55,7 +69,9 @@ The pins are listed in the following table.
 | `flag` | output | `vss` or `vdd` | high once the rail has fallen below the trip since the last clear, and after power-up |
 
 The leaf cells are xschem schematics in `xschem/`, and `brw_core` and
-`bootrailwatch` are SPICE in `spice/`. The leaves' ports follow the plan,
+`bootrailwatch` are SPICE in `spice/`. `xschem/brw_divider.sch` is written
+by `xschem/brw_divider.tcl` from the size table `xschem/brw_divider.sizes`
+(`make xschem/brw_divider.sch`). The leaves' ports follow the plan,
 adapted to the threshold form chosen: `brw_input` takes `vlatch`, `trip`
 and `bias` in place of tap t1, `brw_shifter` takes `vshift` in place of t2,
 `brw_latch` gives `vlatch`, `vshift` and t3 to t5, and `brw_divider` gives
