@@ -94,12 +94,32 @@ proc sweep {code high low} {
     }
     set fallback [string match "*Transient op*" $output]
     if {[::brw::bench::value $output above] <= 0} {
-        error "code $code has already tripped at $high V"
+        return [list high $fallback]
     }
     if {[::brw::bench::value $output below] >= 0} {
-        error "code $code has not tripped at $low V"
+        return [list low $fallback]
     }
     return [list [::brw::bench::value $output crossing] $fallback]
+}
+
+# A trip outside the window moves the window 100 mV its way, three times at
+# most, so that a large or negative step is measured and not lost.
+proc windowed {code high low} {
+    for {set try 0} {$try < 4} {incr try} {
+        lassign [sweep $code $high $low] crossing fallback
+        switch -exact -- $crossing {
+            high {
+                set high [format %.4f [expr {$high + 0.1}]]
+            }
+            low {
+                set low [format %.4f [expr {$low - 0.1}]]
+            }
+            default {
+                return [list $crossing $fallback $high]
+            }
+        }
+    }
+    error "code $code did not trip between $low V and $high V"
 }
 
 # A sweep whose first point fell back to ngspice's transient operating
@@ -108,11 +128,11 @@ proc sweep {code high low} {
 # than 0.2 mV stops the bench.
 proc trip {code high low} {
     global fallbacks
-    lassign [sweep $code $high $low] first fallback
+    lassign [windowed $code $high $low] first fallback high
     if {!$fallback} {
         return $first
     }
-    lassign [sweep $code [format %.4f [expr {$high + 0.008}]] $low] second
+    lassign [windowed $code [format %.4f [expr {$high + 0.008}]] $low] second
     if {abs($second - $first) > 0.2e-3} {
         error "code $code fell back to a transient operating point and its two sweeps disagree: $first V and $second V"
     }

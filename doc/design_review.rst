@@ -26,8 +26,8 @@ No.  Failing case                                Severity  Fix                  
 2    The divider is an RC line too slow for      breaks    Well capacitance in the schematics; MIM caps to     ``dip_sets_flag`` and ``no_false_set`` at every         False set at tt before the fix (design notes,
      the 3 ms dip at ss_cold                     a row     ``vdd`` of C_well k / (1 - k) on divider nodes and  corner                                                  entry 7); both rows met at every corner after it
                                                            toward ``vlatch`` on the tap string                                                                         (``signoff run``)
-3    Default gmin and abstol are as large as     gap       ``gmin=1e-15 abstol=1e-15`` in ``[spice]``          ``make gmin``: ss_cold trip at gmin 1e-17 against       Fails: 11.6 mV against 2 mV (``make gmin``,
-     the circuit's currents                                                                                    1e-15                                                   ``doc/review_runs.rst``); pending
+3    Default gmin and abstol are as large as     gap       ``gmin=1e-17 abstol=1e-15`` in ``[spice]``          ``make gmin``: ss_cold trip at gmin 1e-19 against       gmin 1e-15 moved the ss_cold DC trips 3 to 16 mV
+     the circuit's currents                                                                                    1e-17                                                   (design notes, entry 20); see ``doc/review_runs.rst``
 4    A trip step scaled from one tap misreads    gap       The ``divider`` bench finds each code's trip in     ``trim_step``, ``trim_monotonic`` and the planted       Bench takes the first inverter's switching point
      the step                                              DC with the whole chain                             tap fault                                               in a falling DC sweep (design notes, entries 5
                                                                                                                                                                        and 13); the planted fault is caught
@@ -56,42 +56,44 @@ The first transistor circuit was run as a product is used, from a power-up
 and a finite clear, and the plan was read again with its netlists. The
 cases and what this revision does about them are given in the following
 table. The covering rows are project rows of the sign-off configuration
-unless they are rows of the specification.
+unless they are rows of the specification, and the statuses give the
+figures of the ``signoff run`` of this revision unless they name another
+run.
 
 ====  ==============================================  ========  ===============================================  ====================================================  ===============================================
 Case  Failing case                                    Severity  Fix                                              Covered by                                            Status
 ====  ==============================================  ========  ===============================================  ====================================================  ===============================================
-R1    A 0 V outage of 10 us to 1 ms then a 100 us     breaks    MIM capacitor from the rail to ``trip`` (CT);    ``outage_sets_flag`` at every corner                  @R1@
+R1    A 0 V outage of 10 us to 1 ms then a 100 us     breaks    MIM capacitor from the rail to ``trip`` (CT);    ``outage_sets_flag`` at every corner                  Partly met: 100 us and 1 ms set the flag at every corner; 10 us fails at ss_cold and sf, pending (design notes, entry 19)
       ramp leaves the flag clear at ss_cold                     weak two-device b4 pull-down in the NOR;
                                                                 stronger NOR pull-up
-R2    ``sense`` settles over tens of ms at sf; the    breaks    Every divider node on a MIM pair in its          ``step_trip_agreement``, ``dip_sets_flag`` right       @R2@
+R2    ``sense`` settles over tens of ms at sf; the    breaks    Every divider node on a MIM pair in its          ``step_trip_agreement``, ``dip_sets_flag`` right       Ratios land within about 1 mV; ``dip_sets_flag`` 1.95 ms at ss_cold; ``step_trip_agreement`` missed at ss_cold and sf, pending
       benches hid it by starting from an operating              incremental ratio; benches start from a           after a 5 ms clear
       point with ``clear`` held                                 power-up and a 5 ms clear
-R3    The trim probe reads another part than the      gap       Tester with one history from power-up; the       tcltest cases of the tester's words; ``trim``         @R3@
+R3    The trim probe reads another part than the      gap       Tester with one history from power-up; the       tcltest cases of the tester's words; ``trim``         Fixed; trim codes 11, 14, 10, 2 and 28 at tt, ss_cold, ff_hot, sf and fs
       one in use (C1)                                           protocol's clear carries its width and the read
                                                                 its wait
 R4    The tap string has no MOS decoupling            gap       MC3 to MC5, gate on ``vlatch`` and body on the   the schematic; ``function_every_corner``              Built; MC3 to MC5 in ``brw_latch`` and drawn
       capacitors                                                tap, beside the MIM ratio capacitors
-R5    The divider bench started some sweeps from      gap       The trip is where ``n0`` falls through half of   ``trim_step`` with no fallback note                   @R5@
+R5    The divider bench started some sweeps from      gap       The trip is where ``n0`` falls through half of   ``trim_step`` with no fallback note                   Fixed; no fallback note, and a sweep that falls back is run again and must agree within 0.2 mV
       ngspice's transient fallback                              ``vlatch``; Newton gets 500 iterations
-C1    Trim and bisection share a clear-settling       gap       As R3; the trip is the slow falling ramp,         ``trim``, ``drift``                                   @C1@
+C1    Trim and bisection share a clear-settling       gap       As R3; the trip is the slow falling ramp,         ``trim``, ``drift``                                   Fixed as R3
       error                                                     never a bisection with the trim's probe
-C2    A rise from 1.62 to 1.98 V with the flag        breaks    Held already in the first circuit; kept as rows   ``rise_no_false_set``, ``fall_no_false_set``           @C2@
+C2    A rise from 1.62 to 1.98 V with the flag        breaks    Held already in the first circuit; kept as rows   ``rise_no_false_set``, ``fall_no_false_set``           Held; the flag peaks under 6 uV after both steps at every corner
       clear sets it
-C3    Trim range and 25 mV step cannot both hold at   breaks    Load W=4 L=8 and input nfet W=48 L=1 at half     ``trim_step``, ``untrimmed_code``                     @C3@
+C3    Trim range and 25 mV step cannot both hold at   breaks    Load W=4 L=8 and input nfet W=48 L=1 at half     ``trim_step``, ``untrimmed_code``                     Fixed; ``trim_step`` 20.7 mV at sf, codes 2 to 28
       sf and fs                                                 the rail below its source; divider graded for
                                                                 uniform steps at sf
-C4    Stored tap charge brings the flag up clear      breaks    As R1                                            ``outage_sets_flag``                                  @C4@
+C4    Stored tap charge brings the flag up clear      breaks    As R1                                            ``outage_sets_flag``                                  Open as R1, pending
       after a short outage
-D1    MIM against a fixed well cannot hold ``bias``   breaks    Like-capacitor MIM pairs 20 times the well;      ``step_trip_agreement``                               @D1@
+D1    MIM against a fixed well cannot hold ``bias``   breaks    Like-capacitor MIM pairs 20 times the well;      ``step_trip_agreement``                               Built; the row stays pending for another cause (R2)
       and ``sense`` across the capacitor corners                ``bias`` on unit MIMs with its MOS loads
                                                                 balanced; tree-node MIMs for the selected code
-D2    Grading 1/k linearly gives uneven steps         breaks    Taps graded on the measured sf trips so that     ``trim_step``                                         @D2@
+D2    Grading 1/k linearly gives uneven steps         breaks    Taps graded on the measured sf trips so that     ``trim_step``                                         Fixed; sf steps 16.2 to 20.7 mV
                                                                 the sf steps are equal
-D3    A falling-step trim probe departs from the      gap       The trim holds the rail at 1.45 V; the trip is   ``trim``, ``drift``                                   @D3@
+D3    A falling-step trim probe departs from the      gap       The trim holds the rail at 1.45 V; the trip is   ``trim``, ``drift``                                   Fixed as R3
       specified procedure                                       the slow falling ramp
-D4    After an outage ``n0`` survives; the top MOS    breaks    As R1; MC5 is small beside the MIM at ``t5``     ``outage_sets_flag``                                  @D4@
+D4    After an outage ``n0`` survives; the top MOS    breaks    As R1; MC5 is small beside the MIM at ``t5``     ``outage_sets_flag``                                  As R1
       capacitor is in depletion
-D5    A core bench with ideal ``sense`` and ``bias``  gap       Load and dummy side by side, ``bias`` a short    ``core_function`` with the divider's netlist           @D5@
+D5    A core bench with ideal ``sense`` and ``bias``  gap       Load and dummy side by side, ``bias`` a short    ``core_function`` with the divider's netlist           Built; ``core_function`` met at every corner; ``bias`` couples 2.93 fF to ``vlatch`` and 3.16 fF to ``trip``
       cannot see layout coupling onto ``bias``                  stub; the core bench takes the divider netlist
 ====  ==============================================  ========  ===============================================  ====================================================  ===============================================

@@ -115,29 +115,34 @@ whole of `.ci/run`, sign-off and faults included, took 12.6 minutes (757 s of `m
 ## 3. Set-up
 
 ```
-make          # netlists the schematics and runs the whole circuit at tt
-make test     # tcltest suite, signoff run, then the pending list
+make          # netlists the schematics, draws the core and runs the whole circuit at tt
+make test     # tcltest suite, signoff run on both configurations, then the pending list
 ```
 
 The project needs `signoff`, the sign-off command installed on the
-machine, as well as xschem, ngspice and the SKY130 kit under `$PDK_ROOT`.
-The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
-signed off. Items not met yet are listed in `signoff/pending` with their
-figures and reasons.
+machine, as well as xschem, ngspice, Magic, netgen, KLayout and the SKY130
+kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and
+only `SIGNOFF PASS` is signed off. Items not met yet are listed in
+`signoff/pending` with their figures and reasons.
 
-Other make targets record the design-review runs: `make form` (threshold
-forms over temperature), `make gmin` (the ss_cold trip at gmin 1e-17 against
-1e-15) and `make taps` (tap levels loaded against unloaded, at ss_cold and
-ff_hot).
+Other make targets record design runs outside CI: `make form` (the
+threshold form over temperature), `make gmin` (the trim and the slow
+falling trip at ss_cold with `gmin` 1e-17 against 1e-19), `make crossings`
+(the whole-circuit sequence and the rail events at slow and cold, fast and
+hot at the lowest rail, and passives against devices) and `make picture`
+(the layout picture). Their results are in `doc/review_runs.rst`.
 
 ## 4. Layout of the project
 
+The folders are listed in the following table.
+
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: `brw_divider`, `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer` |
+| `xschem/` | leaf schematics: `brw_divider` (with its size table and writer), `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer` |
 | `spice/` | `brw_core` and `bootrailwatch`, the levels above the leaves |
+| `layout/` | the Magic script that draws `brw_core`, and the script of its picture |
 | `benches/` | ngspice decks and Tcl command benches |
 | `trim/` | production trim procedure, its ngspice tester and the bench library |
 | `tests/` | tcltest suite, its cases and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and failures, design review, recorded runs |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes and failures, design review, recorded runs, layout picture |
