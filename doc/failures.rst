@@ -430,3 +430,45 @@ MIM plate that the tap MIMs share adds 0.8 to 5.8 fF toward ``vlatch``.
 The tap MIMs were sized again from the extraction, and the estimated
 capacitors left the core's schematics, whose wells now come from the
 layout.
+
+23. Trip read 3 ms after a step at the slow corners
+===================================================
+
+The project row ``step_trip_agreement`` compares the trip read 3 ms after a
+step from an armed 1.8 V with the slow falling trip. The attempts are given
+in the following table.
+
+=======  ===================================================  ==============  ==============  =====================================
+Attempt  Change                                               ss_cold (mV)    sf (mV)         Run
+=======  ===================================================  ==============  ==============  =====================================
+1        none (first circuit)                                 30.6            45.2            ``signoff sim step_trip``
+2        like-capacitor divider and MM (entries 17 and 18),   42.5            17.9            ``signoff run``, trapezoidal
+         extracted core                                                                       integration
+3        as 2, gear integration (entry 24)                    40.4            14.1            ``signoff run``, this revision
+=======  ===================================================  ==============  ==============  =====================================
+
+After attempt 3 the error no longer comes from the ratios. At sf, code 2,
+a step to 1.45 V, 14 mV below the DC trip, lands ``sense`` 4.4 mV low,
+and ``n0`` then falls from 1.47 to 0.65 V over 20 ms before the chain flips
+at 24.8 ms (standalone transient on the extracted core). While ``n0``
+falls, the input nfet's 12 fF of drain overlap pulls ``sense`` down and
+slows the stage, and MM cancels this only once ``trip`` has switched. At
+ss_cold the stage carries picoamperes, so a step needs about 40 mV of
+overdrive to set within 3 ms, while the ramp at 1 mV/ms gives the stage
+tens of milliseconds. A cascode between the input nfet and ``n0`` would
+hold the nfet's drain still and is the next attempt. The row stays
+pending.
+
+24. Trapezoidal ringing in the latch
+====================================
+
+In the mismatch run at tt, three of 20 samples read code 0 set at 1.45 V
+right after power-up, so the trim stopped with "every code sets the flag"
+(``signoff run``, untrimmed_code_mismatch). Rerun alone, the sample showed
+``b4`` and the flag swinging by up to 0.4 V from one 50 us step to the
+next while the part was armed, and at the end of the clear ``b4`` read
+-0.3 V, so the NOR set ``trip``. With gear integration ``b4`` sat at
+1.362 V and the flag stayed clear (transient of the sample's deck with
+``method=gear``). The trapezoidal rule rings on the stiff leakage nodes at
+the long steps that these benches take. Fix: every run uses
+``method=gear``.

@@ -6,34 +6,31 @@
 Design-review runs
 ======================
 
-The runs below are make targets outside CI. Their figures were copied here
-by hand from the targets' output on 2026-12-20, with the circuit of this
-revision. Both use the Makefile's standalone header, which loads the kit's
-``ss`` or ``ff`` section with typical passives, so the MIM capacitors are
-nominal rather than high or low.
+The runs below are make targets outside CI. Their figures were copied
+from the targets' output on 2026-12-21, with the circuit of this revision.
+They use the Makefile's standalone headers, which load the devices and the
+passives of each corner as the sign-off configuration does, the divider's
+schematic and the core as extracted from its layout.
 
 1. Simulator floor at ss_cold (``make gmin``)
 =============================================
 
-The trim search at 1.45 V and 27 C, then the trip bisection at 0 C with
-that code, was run at the ss process with ``gmin`` at 1e-15 and at 1e-17.
-The results are given in the following table.
+The trim search at 1.45 V and 27 C, then the slow falling trip at 0 C with
+that code, was run at the ss process with high passives, with ``gmin`` at
+1e-17 (the sign-off value) and at 1e-19, on the extracted core. The results
+are given in the following table (``make gmin``, this revision).
 
 ==========  =====  ========
 gmin        Code   Trip (V)
 ==========  =====  ========
-1e-15       13     1.4456
-1e-17       13     1.4572
+1e-17       14     1.4257
+1e-19       14     1.4257
 ==========  =====  ========
 
-The two trips differ by 11.6 mV against the 2 mV that the plan asks for,
-so the check fails. At 0 C and ss the divider carries about 2 pA, and
-``gmin`` on its 162 nodes takes a few percent of that, which moves the
-sense ratio. The sign-off figures at ss_cold therefore carry an error of
-about 12 mV from the simulator. The fix is either a lower ``gmin`` in the
-sign-off options, which must then be checked at 1e-19, or a divider that
-carries more current; neither is made yet, and the item stands in the
-pending list.
+The two trips agree to the 0.1 mV that the bench prints, inside the 2 mV
+that the plan asks. The DC sweeps of the divider are more sensitive: at
+1e-15 their ss_cold trips moved 3 to 16 mV, which is why the sign-off
+``gmin`` is 1e-17 (design notes, entry 20).
 
 2. Tap loading
 ==============
@@ -45,3 +42,25 @@ sagged by at most 0.51 mV at ss_cold. The target is no longer kept, because
 the drawn core is simulated as one extracted netlist in which the latch is
 not a cell of its own. The ``divider`` bench loads the string with the whole
 extracted core at every corner.
+
+3. Crossings (``make crossings``)
+=================================
+
+The whole-circuit sequence (``function``) and the rail events (``events``)
+were run once at the crossings of the specification's ranges, each after
+its own trim at 27 C, on the extracted core. The events ran at the
+crossing's own rail, not at 1.8 V. The results are given in the following
+table (``make crossings``, this revision).
+
+==================  ============  =======  ====  ======  ===============  =========  =============
+Crossing            Devices       R and C  Temp  Rail    Sequence errors  Dip (ms)   Low-rail flag
+==================  ============  =======  ====  ======  ===============  =========  =============
+slow and cold       ss            high     0 C   1.62 V  0                1.89       14 uV
+fast, hot, low      ff            low      70 C  1.62 V  0                0.021      18 uV
+passives low        ss            low      0 C   1.62 V  0                1.66       1 uV
+passives high       ff            high     70 C  1.98 V  0                0.022      12 uV
+==================  ============  =======  ====  ======  ===============  =========  =============
+
+Every crossing clears, sets in the dip, holds the flag and clears again,
+and the flag stayed at its rail after the recovery in each. No block
+stopped working, so no row was added for the crossings.
