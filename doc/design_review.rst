@@ -21,20 +21,20 @@ showed it.
 ===  ==========================================  ========  ==================================================  ======================================================  ==================================================
 No.  Failing case                                Severity  Fix                                                 Covered by                                              Status
 ===  ==========================================  ========  ==================================================  ======================================================  ==================================================
-1    A plain leakage stage moves its trip by     blocks    The load's gate is held 0.45 of the rail below its  ``make form`` (both forms at 0, 27 and 70 C at tt,      Form A kept, -9 and +23 mV at tt (``make form``);
+1    A plain leakage stage moves its trip by     blocks    The load's gate is held half the rail below its     ``make form`` (both forms at 0, 27 and 70 C at tt,      Form A kept, -17 and +38 mV at tt (``make form``);
      0.2 to 0.6 V from 27 to 70 C                          source (form A)                                     sf, fs), then ``trip_over_temperature``                 row met at every corner (``signoff run``)
-2    The divider is an RC line too slow for      breaks    Well capacitance in the schematics; MIM caps to     ``dip_sets_flag`` and ``no_false_set`` at every         False set at tt before the fix (design notes,
-     the 3 ms dip at ss_cold                     a row     ``vdd`` of C_well k / (1 - k) on divider nodes and  corner                                                  entry 7); both rows met at every corner after it
-                                                           toward ``vlatch`` on the tap string                                                                         (``signoff run``)
+2    The divider is an RC line too slow for      breaks    Well capacitance in the schematics; MIM pairs to    ``dip_sets_flag`` and ``no_false_set`` at every         False set at tt before the fix (design notes,
+     the 3 ms dip at ss_cold                     a row     both rails on every divider node (entry 17), MIMs   corner                                                  entry 7); both rows met at every corner, dip
+                                                           toward ``vlatch`` on the tap string                                                                         1.90 ms at ss_cold (``signoff run``)
 3    Default gmin and abstol are as large as     gap       ``gmin=1e-17 abstol=1e-15`` in ``[spice]``          ``make gmin``: ss_cold trip at gmin 1e-19 against       gmin 1e-15 moved the ss_cold DC trips 3 to 16 mV
      the circuit's currents                                                                                    1e-17                                                   (design notes, entry 20); see ``doc/review_runs.rst``
-4    A trip step scaled from one tap misreads    gap       The ``divider`` bench finds each code's trip in     ``trim_step``, ``trim_monotonic`` and the planted       Bench takes the first inverter's switching point
-     the step                                              DC with the whole chain                             tap fault                                               in a falling DC sweep (design notes, entries 5
-                                                                                                                                                                       and 13); the planted fault is caught
-5    Leakage moves 30 to 170 times across        breaks    Strings sized from measured wide-unit leakage;      ``iq_typical``, ``iq_fast_hot``,                        4.0 nA at tt, 363 nA at ff_hot (stretch row
+4    A trip step scaled from one tap misreads    gap       The ``divider`` bench finds each code's trip in     ``trim_step``, ``trim_monotonic`` and the planted       Bench takes where n0 falls through half of vlatch
+     the step                                              DC with the whole chain                             tap fault                                               in a falling DC sweep (design notes, entries 13
+                                                                                                                                                                       and 21); the planted fault is caught
+5    Leakage moves 30 to 170 times across        breaks    Strings sized from measured wide-unit leakage;      ``iq_typical``, ``iq_fast_hot``,                        3.9 nA at tt, 360 nA at ff_hot (stretch row
      corners                                     budgets   5 ms clear                                          ``function_every_corner`` at ss_cold                    missed); sequence met at ss_cold
                                                                                                                                                                        (``signoff run``)
-6    sf and fs push the untrimmed trip out of    breaks    Graded divider spanning 1.24 to 1.88 V at tt        ``untrimmed_code`` at sf and fs,                        sf code 2, fs code 28 or 29, mismatch codes 7 to
+6    sf and fs push the untrimmed trip out of    breaks    Graded divider spanning 1.24 to 1.88 V at tt        ``untrimmed_code`` at sf and fs,                        sf code 2, fs code 28, mismatch codes 8 to
      the trim range                              a row                                                         ``untrimmed_code_mismatch``                             15 (``signoff run``)
 7    Out-of-range answers come back as valid     gap       End checks in the trim search and in every          tcltest cases "no code sets" and "every code sets",     tcltest suite passes; a missing trim stops the
      numbers                                               bisection                                           window cases of ``bisect``                              bench with no figure

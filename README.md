@@ -80,37 +80,49 @@ notes (`doc/failures.rst`).
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout is extracted yet),
-from the `signoff run` of this revision on 2026-12-20, and gives the worst
-value over the specification's corners (tt, ss_cold, ff_hot, sf, fs) and
-the 20 mismatch samples where a row has them. The results are summarised
-in the following table.
+Every figure below comes from the `signoff run` of the clean-clone CI run
+of this revision on 2026-12-21, with the core as extracted from its layout
+and the divider as its schematic, and gives the worst value over the
+specification's corners (tt, ss_cold, ff_hot, sf, fs) and the 20 mismatch
+samples where a row has them. The rows of the specification are
+summarised in the following table.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| `iq_typical` | at most 100 nA | 3.97 nA | tt | met |
-| `iq_fast_hot` (stretch) | at most 300 nA | 362 nA | ff_hot | missed, gates nothing |
-| `trim_step` | at most 25 mV | 33.0 mV | ss_cold (30.9 mV at sf; 21.0 at tt, 25.0 at ff_hot) | missed, pending |
-| `trim_monotonic` | at least 0 mV | 5.0 mV | ss_cold | met |
-| `untrimmed_code` | 1 to 30 | 2 to 30 | sf, fs | met |
+| `iq_typical` | at most 100 nA | 3.87 nA | tt | met |
+| `iq_fast_hot` (stretch) | at most 300 nA | 360 nA | ff_hot | missed, gates nothing |
+| `trim_step` | at most 25 mV | 20.7 mV | sf (20.3 at ff_hot, 17.0 at tt, 16.6 at ss_cold, 14.2 at fs) | met |
+| `trim_monotonic` | at least 0 mV | 10.7 mV | fs | met |
+| `untrimmed_code` | 1 to 30 | 2 to 28 | sf, fs | met |
 | `untrimmed_code_mismatch` | 1 to 30 | 8 to 15 | tt, 20 samples | met |
-| `trip_trimmed` | 1.42 to 1.48 V | 1.455 to 1.472 V | all corners, 27 C | met on the schematic; the extracted core is pending |
-| `trip_over_temperature` | 1.33 to 1.57 V | 1.434 to 1.502 V | 0 and 70 C | met |
-| `trip_over_temperature_stretch` | 1.40 to 1.50 V | 1.502 V | fs, 70 C | missed by 2 mV, gates nothing |
-| `dip_sets_flag` | at most 3 ms | 1.44 ms | ss_cold | met |
-| `no_false_set` | at most 0.18 V | 7 nV | ff_hot | met |
-| `flag_holds` | at least 1.62 V | 1.80 V | sf | met |
-| `ramp_sets_flag` | at least 1.62 V | 1.80 V | tt | met |
+| `trip_trimmed` | 1.42 to 1.48 V | 1.451 to 1.465 V | all corners, 27 C | met, core extracted |
+| `trip_over_temperature` | 1.33 to 1.57 V | 1.418 to 1.520 V | sf 0 C, fs 70 C | met |
+| `trip_over_temperature_stretch` | 1.40 to 1.50 V | 1.520 V | fs, 70 C | missed by 20 mV, gates nothing |
+| `dip_sets_flag` | at most 3 ms | 1.90 ms | ss_cold | met |
+| `no_false_set` | at most 0.18 V | 16 uV | ff_hot | met |
+| `flag_holds` | at least 1.62 V | 1.80 V | every corner | met |
+| `ramp_sets_flag` | at least 1.62 V | 1.80 V | every corner | met |
 | `function_typical` | 0 errors | 0 | tt | met |
 | `function_every_corner` | 0 errors | 0 | every corner | met |
 | `model_agreement` | at most 15 mV | no figure | | no model yet, pending |
 
-The threshold form is the load's gate held 0.45 of the rail below its
-source. Its trip at tt moves -9 mV at 0 C and +23 mV at 70 C with the
-27 C code held (`make form`, ideal sense ratio). The whole-circuit sequence
-at tt (`make`) prints the trim code, the trip and each flag level. The
-whole of `.ci/run`, sign-off and faults included, took 12.6 minutes (757 s of `make test`) on the
-8-core machine of 2026-12-20.
+The project's own rows, from the cases of the design review, are given in
+the following table.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| `outage_sets_flag` | at least 1.45 V | 0.4 nV | ss_cold, 10 us outage (sf 1.2 nV) | missed, pending; 100 us and 1 ms met everywhere |
+| `rise_no_false_set` | at most 0.18 V | 5.9 uV | ff_hot | met |
+| `fall_no_false_set` | at most 0.18 V | 0.2 uV | tt | met |
+| `step_trip_agreement` | at most 5 mV | 40.4 mV | ss_cold (sf 14.1 mV, others under 0.3 mV) | missed, pending |
+
+The trim codes found at 1.45 V and 27 C are 11, 14, 10, 2 and 28 at tt,
+ss_cold, ff_hot, sf and fs. The drawn core `brw_core` is 55.6 x 46.6 um
+(2593 um2), clean in Magic and KLayout DRC, matched in LVS, and meets
+`core_function` at every corner extracted (`signoff run
+signoff/brw_core.toml` ends in `SIGNOFF PASS`). The whole of `.ci/run`,
+both sign-off runs and their faults included, took 12.8 minutes (765 s of
+`make test`) on the 8-core machine of 2026-12-21.
 
 ## 3. Set-up
 
