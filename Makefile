@@ -18,8 +18,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set top_is_subckt 1; set undo_type memory'
 
-# Standalone runs use their own start-up file and header, the same options
-# as the sign-off configuration and the kit's typical passives.
+# Standalone runs use their own start-up file and header, with the same
+# options as the sign-off configuration; each corner's header takes the
+# passives that its corner names, typical where it names none.
 SPICEINIT := build/spiceinit/.spiceinit
 RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_HEADER=$(CURDIR)/build/$(1)/header.spice \
@@ -79,7 +80,6 @@ build/$(1)/header.spice:
 endef
 $(eval $(call header_split,ss_cold,ss,high,high,0,1.62))
 $(eval $(call header_split,ff_hot,ff,low,low,70,1.98))
-$(eval $(call header_split,cross_ss_cold,ss,high,high,0,1.62))
 $(eval $(call header_split,cross_ff_hot_low,ff,low,low,70,1.62))
 $(eval $(call header_split,cross_ss_low_rc,ss,low,low,0,1.62))
 $(eval $(call header_split,cross_ff_high_rc,ff,high,high,70,1.98))
@@ -161,12 +161,13 @@ gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
 	$(call RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
 
 # Crossings of the specification's ranges: each bench runs once at slow and
-# cold, fast and hot at the lowest rail, and passives against devices.
-CROSSINGS := cross_ss_cold cross_ff_hot_low cross_ss_low_rc cross_ff_high_rc
+# cold, fast and hot at the lowest rail, and passives against devices. Slow
+# and cold is the ss_cold corner's own header.
+CROSSINGS := ss_cold cross_ff_hot_low cross_ss_low_rc cross_ff_high_rc
 
 crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
-	$(call RUN,cross_ss_cold,function,0,1.62) tclsh benches/function.tcl
-	$(call RUN,cross_ss_cold,events,0,1.62) tclsh benches/events.tcl
+	$(call RUN,ss_cold,cross_function,0,1.62) tclsh benches/function.tcl
+	$(call RUN,ss_cold,cross_events,0,1.62) tclsh benches/events.tcl
 	$(call RUN,cross_ff_hot_low,function,70,1.62) tclsh benches/function.tcl
 	$(call RUN,cross_ff_hot_low,events,70,1.62) tclsh benches/events.tcl
 	$(call RUN,cross_ss_low_rc,function,0,1.62) tclsh benches/function.tcl

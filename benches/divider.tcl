@@ -81,17 +81,7 @@ proc sweep {code high low} {
     puts $channel [join $lines \n]
     close $channel
 
-    set log $folder/code$code.log
-    if {[catch {exec ngspice -b $path >& $log}]} {
-        error "ngspice failed on $path, see $log"
-    }
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
-    set bad [::brw::bench::spiceFault $output]
-    if {$bad ne {}} {
-        error "ngspice: $bad in $log"
-    }
+    set output [::brw::bench::batch $path]
     set fallback [string match "*Transient op*" $output]
     if {[::brw::bench::value $output above] <= 0} {
         return [list high $fallback]

@@ -118,9 +118,9 @@ search method is given in entry 13.
 
 At 27 C the sf corner raises a code's trip by about 0.18 V and fs lowers it
 by 0.19 to 0.39 V, more at high codes (``divider`` bench at every corner).
-The divider is graded so that code 0 trips near 1.24 V and code 31 near
-1.88 V at tt, which leaves code 2 as the sf code and code 28 or 29 as the
-fs code at 1.45 V.
+The first circuit's divider was graded so that code 0 tripped near 1.24 V
+and code 31 near 1.88 V at tt, which left code 2 as the sf code and code
+28 or 29 as the fs code at 1.45 V. Entry 15 grades it again.
 
 7. Divider lag after a rail step
 ================================

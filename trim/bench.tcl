@@ -301,7 +301,18 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
     puts -nonewline $channel $text
     close $channel
 
-    set log $folder/$name.log
+    set output [batch $path]
+    if {![regexp {Doing analysis at TEMP = (\S+)} $output -> temperature]
+            || abs($temperature - [setting temp]) > 0.01} {
+        error "the transient of $name did not run at [setting temp] C, see [file rootname $path].log"
+    }
+    return $output
+}
+
+# Runs one deck in batch mode beside its log, PATH with .log for .spice, and
+# returns the log, or an error where ngspice failed or the log has a fault.
+proc ::brw::bench::batch {path} {
+    set log [file rootname $path].log
     if {[catch {exec ngspice -b $path >& $log}]} {
         error "ngspice failed on $path, see $log"
     }
@@ -311,10 +322,6 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
     set bad [spiceFault $output]
     if {$bad ne {}} {
         error "ngspice: $bad in $log"
-    }
-    if {![regexp {Doing analysis at TEMP = (\S+)} $output -> temperature]
-            || abs($temperature - [setting temp]) > 0.01} {
-        error "the transient of $name did not run at [setting temp] C, see $log"
     }
     return $output
 }

@@ -61,7 +61,7 @@ N 320 80 430 80 {lab=vss}
 C {lab_pin.sym} 430 80 0 1 {name=p43 sig_type=std_logic lab=vss}
 T {W=48 L=1 nf=4: a strong nfet keeps the sense ratio low, which narrows the sf to fs spread.
 L=1 halves the gate load on sense against L=2 at the same spread.
-The two fingers share the drain, so n0 carries half the junction area.} 530 60 0 0 0.2 0.2 {}
+The four fingers share two drain stripes, so n0 carries two thirds of the source junction.} 530 60 0 0 0.2 0.2 {}
 N 320 280 320 260 {lab=vlatch}
 C {lab_pin.sym} 320 260 0 1 {name=p47 sig_type=std_logic lab=vlatch}
 N 320 340 320 380 {lab=vss}

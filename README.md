@@ -81,7 +81,7 @@ notes (`doc/failures.rst`).
 ## 2. Results
 
 Every figure below comes from the `signoff run` of the clean-clone CI run
-of this revision on 2026-12-21, with the core as extracted from its layout
+of commit 8d754c6 on 2026-12-21, with the core as extracted from its layout
 and the divider as its schematic, and gives the worst value over the
 specification's corners (tt, ss_cold, ff_hot, sf, fs) and the 20 mismatch
 samples where a row has them. The rows of the specification are
@@ -120,9 +120,9 @@ The trim codes found at 1.45 V and 27 C are 11, 14, 10, 2 and 28 at tt,
 ss_cold, ff_hot, sf and fs. The drawn core `brw_core` is 55.6 x 46.6 um
 (2593 um2), clean in Magic and KLayout DRC, matched in LVS, and meets
 `core_function` at every corner extracted (`signoff run
-signoff/brw_core.toml` ends in `SIGNOFF PASS`). The whole of `.ci/run`,
-both sign-off runs and their faults included, took 12.8 minutes (765 s of
-`make test`) on the 8-core machine of 2026-12-21.
+signoff/brw_core.toml` ends in `SIGNOFF PASS`). That run of `.ci/run`,
+both sign-off runs and their faults included, took about 14 minutes (849 s
+of `make test`) on the 8-core machine.
 
 ## 3. Set-up
 
