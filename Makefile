@@ -65,6 +65,8 @@ build/$(1)/header.spice:
 	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(3)\n.param vdd=$(4)\n' > $$@
 endef
 $(eval $(call header,tt,tt,27,1.8))
+$(eval $(call header,sf,sf,27,1.8))
+$(eval $(call header,fs,fs,27,1.8))
 
 # header_split NAME FET RES CAP TEMP VDD, for passives apart from the devices
 define header_split
