@@ -28,7 +28,7 @@ RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
              SIGNOFF_TEMP=$(3) SIGNOFF_VDD=$(4) SIGNOFF_CORNER=$(1)
 
-.PHONY: all netlist main test tcltest signoff pending form gmin crossings clean
+.PHONY: all netlist model main test tcltest signoff pending form gmin crossings population clean
 .SECONDARY:
 
 all: main
@@ -93,6 +93,18 @@ build/ss_cold_gmin19/header.spice: build/ss_cold/header.spice
 STANDALONE := build/cells.spice $(SPICEINIT)
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+all: model
+
+model: build/model/bootrailwatch.osdi
+
+build/model/bootrailwatch.osdi: model/bootrailwatch.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Main job: the whole circuit at tt
 # ----------------------------------------------------------------------------
 
@@ -109,7 +121,7 @@ test: tcltest signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run $(CONFIG)
 	signoff run signoff/brw_core.toml
 
@@ -180,3 +192,47 @@ crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Trim population on the model, recorded in doc/
+# ----------------------------------------------------------------------------
+
+# The transistors' mismatch run at tt gives each sample's code and trimmed
+# trip; the model is fitted again at each corner's process and 27 C, the
+# trim temperature, and trims 1,000 parts of that spread.
+POPULATION := build/population
+POP_CORNERS := tt ss_cold ff_hot sf fs
+POPRUN = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
+         SIGNOFF_HEADER=$(CURDIR)/$(POPULATION)/$(1)/header.spice \
+         SIGNOFF_NETLIST=$(CURDIR)/build/cells.spice \
+         SIGNOFF_DIR=$(CURDIR)/$(POPULATION)/$(1) \
+         SIGNOFF_TEMP=27 SIGNOFF_VDD=$(2) SIGNOFF_CORNER=$(1)
+
+$(POPULATION)/%/header.spice: build/%/header.spice
+	@mkdir -p $(dir $@)
+	sed 's/^\.temp .*/.temp 27/' $< > $@
+
+$(POPULATION)/mismatch.txt: $(NETLISTS) $(CORE_GDS) $(CORE_LVS)
+	@mkdir -p $(dir $@)
+	signoff sim $(CONFIG) trim --corner tt > $(POPULATION)/mismatch_run.log
+	{ for run in build/signoff/bootrailwatch.sim.trim/spec/trim/tt_temp_27 \
+	      build/signoff/bootrailwatch.sim.trim/spec/trim/tt_temp_27_sample_*; do \
+	    name=$$(basename $$run | sed 's/^tt_temp_27$$/nominal/; s/^tt_temp_27_sample_/sample/'); \
+	    awk -v name=$$name '$$1 == "code" {code = $$3} $$1 == "trip_v" {trip = $$3} \
+	        END {if (code == "" || trip == "") exit 1; print name, code, trip}' $$run/command.log || exit 1; \
+	  done; } > $@
+
+$(POPULATION)/tt/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/tt/header.spice $(POPULATION)/mismatch.txt
+	$(call POPRUN,tt,1.8) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt $(CURDIR)/$(POPULATION)/mismatch.txt
+
+$(POPULATION)/%/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/%/header.spice $(POPULATION)/tt/result.txt
+	$(call POPRUN,$*,1.8) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt
+
+population: $(POP_CORNERS:%=$(POPULATION)/%/result.txt)
+	tclsh benches/population_report.tcl $(POPULATION) doc/population.rst
+
+# ----------------------------------------------------------------------------
+# Datasheet runs and curves, recorded in doc/
+# ----------------------------------------------------------------------------
+
+include mk/characterize.mk mk/curves.mk

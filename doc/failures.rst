@@ -472,3 +472,59 @@ next while the part was armed, and at the end of the clear ``b4`` read
 ``method=gear``). The trapezoidal rule rings on the stiff leakage nodes at
 the long steps that these benches take. Fix: every run uses
 ``method=gear``.
+
+25. DC trip and slow trip at the slow corners
+=============================================
+
+The ``divider`` bench takes each code's trip from a DC sweep with clear
+held, where ``n0`` crosses half of ``vlatch``. The slow falling trip, which
+the trip rows use, lies below it by 3 to 6 mV at tt and by 30 to 45 mV at
+ss_cold (code 15, 1.4573 V DC against 1.4271 V slow) and 20 to 50 mV at sf
+(standalone ``model`` bench runs, which read both). The first inverter
+flips where ``n0`` crosses half of ``vlatch``, so the DC criterion is right,
+and the difference is dynamic: as ``n0`` falls it pulls ``sense`` down
+through the input nfet's 13.4 fF of drain overlap, against about 1 pF that
+``sense`` shows at the stage's own frequency, and the string restores
+``sense`` only over tens to hundreds of milliseconds at those corners. The
+slow trips' steps are up to 2 mV smaller than the DC steps, so
+``trim_step`` and ``trim_monotonic``, which take the DC steps, are not eased
+by the DC method. No change was made to the circuit.
+
+26. Model trip on a slow ramp
+=============================
+
+The ``model`` bench fits the Verilog-A model to the divider and the core
+alone at each corner and compares the model's slow falling trip with the
+whole circuit's at seven codes. The attempts are given in the following
+table, each as the largest difference over the seven codes (standalone
+``model`` bench runs with the Makefile's corner headers).
+
+=======  =====================================================  ==========  =============  ==========
+Attempt  Model                                                  tt (mV)     ss_cold (mV)   sf (mV)
+=======  =====================================================  ==========  =============  ==========
+1        the stage's balance, one speed, the chain's delay      8.1         40.1 (102.5    50.4
+                                                                            at code 0)
+2        as 1, speed at two rails and a kick from ``n0`` onto   19.2        106.1          not run
+         ``sense``, one RC from the tap's -45 degree phase
+         and its capacitance at 100 kHz
+3        as 2, the stage's finite gain and MM's cancellation    6.4         106.1          not run
+4        as 3, the tap's capacitance read at the stage's own    see below   7.1            see below
+         frequency and the kick referred to the armed part
+=======  =====================================================  ==========  =============  ==========
+
+Attempt 1 has no lag at the slow corners, where the circuit's slow trip lies
+30 to 50 mV below its balance (entry 25). In attempt 2 the kick takes the
+100 kHz capacitance of ``sense`` (0.39 pF at ss_cold, code 15), but the
+string is a distributed line, and a kick spreading over milliseconds meets
+1 pF or more (8 pF at 1 Hz), so the model lagged too much at tt. At
+ss_cold the kick also left ``sense`` 20 mV high after every clear, because
+it took ``n0`` at 0 V as the rest state, while the divider's compensating
+MIMs hold ``sense`` on its ratio with ``n0`` at the rail, and the model did
+not arm. Attempt 4 reads the capacitance at one over 2 pi times the
+stage's set time and refers the kick to ``n0`` below the rail plus ``trip``.
+
+Two numerical faults were found on the way. A drain factor written as
+``1 - exp(-Vds / Ut)`` overflowed where ``n0`` overshot below ground on a long
+step, and later where ``vlatch`` fell below ``n0`` after a trip; both stopped
+ngspice with "timestep too small". The drain factor is now bounded for a
+reversed channel.

@@ -28,11 +28,15 @@ namespace eval ::brw::bench {
     variable rampStep   200e-6
     variable stepWait   3e-3
     variable tolerance  0.001
+    variable dcStep     4e-3
 
     # The step probe's window starts at the dip of the specification. A far
     # deeper step sets the flag later at the slow cold corner, because the
     # input stage's current falls with the rail, so 1.10 V can read clear.
     variable stepWindow {1.25 1.80}
+
+    # the transistors, or a dict of the model's files
+    variable macro {}
 
     variable numberForm {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -69,17 +73,54 @@ proc ::brw::bench::pwl {points} {
     return "pwl([join $points { }])"
 }
 
+# The macro under test: its transistors, or the Verilog-A model with a
+# parameter card, as set by useModel.
+proc ::brw::bench::useModel {osdi card header {offset 0.0}} {
+    variable macro
+    foreach path [list $osdi $card $header] {
+        if {![file readable $path]} {
+            error "model file $path is missing"
+        }
+    }
+    set macro [dict create osdi $osdi card $card header $header offset $offset]
+}
+
+proc ::brw::bench::useTransistors {} {
+    variable macro
+    set macro {}
+}
+
+# Lines that load the macro, and its instance with the flag load: the
+# logic's inverter and the wiring on transistors, the wiring alone on the
+# model, which loads the kit's devices nowhere.
+proc ::brw::bench::macroLines {} {
+    variable root
+    variable macro
+    variable fixture
+    set loadFarads [dict get $fixture loadFarads]
+    if {$macro eq {}} {
+        return [list \
+            [list ".include [setting header]" ".include [setting netlist]" ".include $root/spice/bootrailwatch.spice"] \
+            [list "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
+                "xload flag 0 0 logic logic flagload sky130_fd_sc_hd__inv_2" \
+                "cload flag 0 $loadFarads"]]
+    }
+    dict with macro {}
+    return [list \
+        [list ".control" "pre_osdi $osdi" ".endc" ".include $header" ".include $card"] \
+        [list "nmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag brw_model offset=$offset" \
+            "rlogic logic 0 1meg" \
+            "cload flag 0 $loadFarads"]]
+}
+
 # The macro with its fixture. rail, clear and each trim bit are PWL point
 # lists; a trim bit follows the rail when set.
 proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
-    variable root
     variable fixture
     dict with fixture {}
+    lassign [macroLines] loads instance
 
-    set lines [list "* $title" \
-        ".include [setting header]" \
-        ".include [setting netlist]" \
-        ".include $root/spice/bootrailwatch.spice" \
+    set lines [list "* $title" {*}$loads \
         "" \
         "* supply, clear and trim" \
         "vsupply supply 0 [pwl $rail]" \
@@ -96,10 +137,8 @@ proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
     }
     lappend lines "" \
         "* macro and flag load" \
-        "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
         "vlogic logic 0 [pwl $rail]" \
-        "xload flag 0 0 logic logic flagload sky130_fd_sc_hd__inv_2" \
-        "cload flag 0 $loadFarads" \
+        {*}$instance \
         ".save [join $saves { }]" \
         ".end"
     set channel [open $path w]
@@ -206,15 +245,19 @@ proc ::brw::bench::trimmedCode {} {
 # ----------------------------------------------------------------------------
 
 # Supply and clear points of a power-up to the rail and one clear, with the
-# time at which the clear has ended.
-proc ::brw::bench::armed {rail} {
+# time at which the clear has ended. The clear is the trim's own unless a
+# width is given.
+proc ::brw::bench::armed {rail {width {}}} {
     variable ramp
     variable clearWidth
     variable fixture
+    if {$width eq {}} {
+        set width $clearWidth
+    }
     set edge [dict get $fixture edge]
     set up   [format %.12g $ramp]
     set rise [format %.12g [expr {$ramp + $edge}]]
-    set fall [format %.12g [expr {$rise + $clearWidth}]]
+    set fall [format %.12g [expr {$rise + $width}]]
     set end  [format %.12g [expr {$fall + $edge}]]
     return [dict create supply [list 0 0 $up $rail] \
         clear [list 0 0 $up 0 $rise $rail $fall $rail $end 0] end $end]
@@ -228,11 +271,14 @@ proc ::brw::bench::armed {rail} {
 # 1 mV/ms and the rail is read where the flag crosses half of it. The
 # transient pauses at the end of the clear to check that the part is armed,
 # then stops once the flag is well up.
-proc ::brw::bench::slowTrip {code} {
+proc ::brw::bench::slowTrip {code {range {}}} {
     variable window
     variable fallRate
     variable rampStep
-    lassign $window floor top
+    if {$range eq {}} {
+        set range $window
+    }
+    lassign $range floor top
     set start  [armed $top]
     set begin  [dict get $start end]
     set finish [expr {$begin + ($top - $floor) / $fallRate}]
@@ -277,6 +323,146 @@ proc ::brw::bench::stepTrip {code} {
 }
 
 # ----------------------------------------------------------------------------
+# DC trip
+# ----------------------------------------------------------------------------
+
+# The string's node ratios from the netlist's unit widths, read once.
+proc ::brw::bench::stringRatios {} {
+    variable ratios
+    if {![info exists ratios]} {
+        set channel [open [setting netlist]]
+        set ratios [unitRatios [read $channel]]
+        close $channel
+    }
+    return $ratios
+}
+
+# Nodesets of the armed core inside the macro, as node and level pairs: its
+# tap string on its ratios of vlatch. Every node starts from its share of the
+# rail, so that each sweep opens on or next to its solution.
+proc ::brw::bench::armedNodes {high} {
+    set armed [list vlatch $high vshift $high n0 $high trip 0 b4 [expr {0.95 * $high}] \
+        xshifter_b1 0 xshifter_b2 [expr {0.75 * $high}] xshifter_b3 0 \
+        xrestorer_mid $high xrestorer_tripb $high xrestorer_x1 0 flag 0]
+    foreach {tap unit} {t3 15 t4 17 t5 19} {
+        lappend armed $tap [expr {$unit * $high / 20.0}]
+    }
+    foreach unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14 16 18} {
+        lappend armed xlatch_s$unit [expr {$unit * $high / 20.0}]
+    }
+    return $armed
+}
+
+# The rail falls from high to low. The trip is where n0 falls through half
+# of vlatch, which is the rail while clear holds the latch armed. n0 moves
+# smoothly there, while just past it the chain flips within one step and
+# Newton can settle on a false solution with bias off its ratio.
+proc ::brw::bench::sweep {code high low} {
+    variable root
+    variable dcStep
+    set folder [folder]
+    set ratios [stringRatios]
+    set lines [list "* divider code $code" \
+        ".include [setting header]" \
+        ".include [setting netlist]" \
+        ".include $root/spice/bootrailwatch.spice" \
+        "" \
+        "* fixture: clear and each set trim bit reach the swept rail through 1 kohm" \
+        "vsupply supply 0 dc $high" \
+        "rsupply supply vdd 1" \
+        "rclear supply clear 1k"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {($code >> $bit) & 1} {
+            lappend lines "rtrim$bit supply trim$bit 1k"
+        } else {
+            lappend lines "rtrim$bit trim$bit 0 1k"
+        }
+    }
+    lappend lines \
+        "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
+        "xload flag 0 0 vdd vdd flagload sky130_fd_sc_hd__inv_2" \
+        "cload flag 0 20f" \
+        "" \
+        "* KLU takes each point in half the time of the default solver" \
+        ".options klu" \
+        ""
+    dict for {node ratio} $ratios {
+        set name [expr {$node eq "bias" ? "xmacro.bias" : "xmacro.xdivider.$node"}]
+        lappend lines [format ".nodeset v(%s)=%.6f" $name [expr {$ratio * $high}]]
+    }
+    # the armed core, its tap string on its ratios of vlatch
+    foreach {node level} [armedNodes $high] {
+        lappend lines [format ".nodeset v(xmacro.xcore.%s)=%.6f" $node $level]
+    }
+    lappend lines ".control" \
+        "dc vsupply $high $low -$dcStep" \
+        "let margin = v(n0) - v(vlatch) / 2" \
+        "let last = length(margin) - 1" \
+        "let above = margin\[0\]" \
+        "let below = margin\[last\]" \
+        "print above below" \
+        "meas dc crossing when margin=0 fall=1" \
+        ".endc" ".end"
+    set lines [string map [list "v(n0)" "v(xmacro.xcore.n0)" "v(vlatch)" "v(xmacro.xcore.vlatch)"] $lines]
+    set path $folder/code$code.spice
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    set output [batch $path]
+    set fallback [string match "*Transient op*" $output]
+    if {[value $output above] <= 0} {
+        return [list high $fallback]
+    }
+    if {[value $output below] >= 0} {
+        return [list low $fallback]
+    }
+    return [list [value $output crossing] $fallback]
+}
+
+# A trip outside the window moves the window 100 mV its way, three times at
+# most, so that a large or negative step is measured and not lost.
+proc ::brw::bench::windowed {code high low} {
+    for {set try 0} {$try < 4} {incr try} {
+        lassign [sweep $code $high $low] crossing fallback
+        switch -exact -- $crossing {
+            high {
+                set high [format %.4f [expr {$high + 0.1}]]
+            }
+            low {
+                set low [format %.4f [expr {$low - 0.1}]]
+            }
+            default {
+                return [list $crossing $fallback $high]
+            }
+        }
+    }
+    error "code $code did not trip between $low V and $high V"
+}
+
+# A sweep whose first point fell back to ngspice's transient operating
+# point is run again from 8 mV higher. The nodesets seed that transient, so
+# both give the same trip when the fallback settled; a difference of more
+# than 0.2 mV stops the bench. The variable named by fellBack is set to 1
+# where that happened.
+proc ::brw::bench::dcTrip {code high low {fellBack {}}} {
+    if {$fellBack ne {}} {
+        upvar 1 $fellBack fallen
+        set fallen 0
+    }
+    lassign [windowed $code $high $low] first fallback high
+    if {!$fallback} {
+        return $first
+    }
+    lassign [windowed $code [format %.4f [expr {$high + 0.008}]] $low] second
+    if {abs($second - $first) > 0.2e-3} {
+        error "code $code fell back to a transient operating point and its two sweeps disagree: $first V and $second V"
+    }
+    set fallen 1
+    return $first
+}
+
+# ----------------------------------------------------------------------------
 # Transients
 # ----------------------------------------------------------------------------
 
@@ -296,7 +482,11 @@ proc ::brw::bench::transient {name rail clear code control {saves {v(flag)}}} {
     set path [deck $folder/$name.spice $name $rail $clear $code $saves]
     set text [read [set channel [open $path r]]]
     close $channel
-    set text [string map [list "\n.end" "\n.control\n[join $control \n]\n.endc\n.end"] $text]
+    set at [string last "\n.end" $text]
+    if {$at < 0 || [string trim [string range $text $at+5 end]] ne {}} {
+        error "the deck $path has no closing .end line"
+    }
+    set text "[string range $text 0 $at]\n.control\n[join $control \n]\n.endc\n.end\n"
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel

@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# population.tcl  production trim on the model over a mismatch population
+# ----------------------------------------------------------------------------
+#
+# Usage: tclsh benches/population.tcl SPREAD ?MISMATCH?
+#
+# MISMATCH lists the transistors' mismatch run as lines "sample code trip",
+# with the sample "nominal" first. Where it is given, the offset spread is
+# fitted from it and written to SPREAD; otherwise SPREAD is read.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+package require brw_model 1.0
+
+lassign $argv spreadPath mismatchPath
+set folder  [::brw::bench::folder]
+set corner  [::brw::bench::setting corner]
+set samples 1000
+set seed    1
+set limits  {1.42 1.48}
+
+# the trimmed trip is read on a slow ramp from this far above the trim rail
+set window {1.30 1.55}
+
+if {abs([::brw::bench::setting temp] - 27.0) > 0.01} {
+    error "the population runs at the trim temperature, 27 C, not [::brw::bench::setting temp] C"
+}
+
+# ----------------------------------------------------------------------------
+# Model at the corner's process and 27 C
+# ----------------------------------------------------------------------------
+
+set fit [::brw::model::fit 27]
+set parameters [dict get $fit parameters]
+set card [::brw::model::writeCard $folder/brw_model.spice $parameters]
+
+set header [::brw::model::header 27]
+
+# ----------------------------------------------------------------------------
+# Offset spread from the transistors' mismatch run
+# ----------------------------------------------------------------------------
+
+# A sample's offset is the sense shift that puts the model's balance at that
+# sample's trip and code, less the same for the nominal part, so the model's
+# lag on the slow ramp cancels.
+proc senseOffset {parameters code trip} {
+    set ut [::brw::model::thermalVoltage 27]
+    set stage [dict filter $parameters key vt_n slope_n vt_p slope_p log_ratio]
+    set vsg [expr {(1.0 - [dict get $parameters bias_ratio]) * $trip}]
+    return [expr {[dict get $parameters ratio$code] * $trip - [::brw::fit::balance $stage $vsg $ut]}]
+}
+
+if {$mismatchPath ne {}} {
+    set rows [::brw::fit::readRows $mismatchPath 3]
+    lassign [lindex $rows 0] name nominalCode nominalTrip
+    if {$name ne "nominal"} {
+        error "$mismatchPath: the first line must be the nominal part"
+    }
+    set reference [senseOffset $parameters $nominalCode $nominalTrip]
+    set offsets {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row - code trip
+        lappend offsets [expr {[senseOffset $parameters $code $trip] - $reference}]
+    }
+    set count [llength $offsets]
+    if {$count < 10} {
+        error "$mismatchPath holds $count samples, too few for a spread"
+    }
+    set mean [expr {[::tcl::mathop::+ {*}$offsets] / $count}]
+    set squares 0.0
+    foreach offset $offsets {
+        set squares [expr {$squares + ($offset - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    set channel [open $spreadPath w]
+    puts $channel "samples $count"
+    puts $channel "mean_v $mean"
+    puts $channel "sigma_v $sigma"
+    close $channel
+}
+set channel [open $spreadPath]
+set spread [read $channel]
+close $channel
+if {![regexp -line {^sigma_v (\S+)$} $spread -> sigma] || ![string is double -strict $sigma] || $sigma <= 0} {
+    error "$spreadPath holds no spread"
+}
+
+# ----------------------------------------------------------------------------
+# Population
+# ----------------------------------------------------------------------------
+
+# Gaussian offsets from Tcl's seeded generator, by Box and Muller.
+expr {srand($seed)}
+proc gaussian {} {
+    set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+    return [expr {$radius * cos(2.0 * acos(-1.0) * rand())}]
+}
+
+set osdi [::brw::model::osdi]
+set histogram [dict create]
+set trips {}
+set untrimmed {}
+set outside 0
+set ties 0
+for {set part 1} {$part <= $samples} {incr part} {
+    set offset [expr {$sigma * [gaussian]}]
+    ::brw::bench::useModel $osdi $card $header $offset
+    if {[catch {::brw::bench::trimCode} search]} {
+        lappend untrimmed [list $part $offset $search]
+        continue
+    }
+    set code [dict get $search code]
+    dict incr histogram $code
+    incr ties [dict get $search tie]
+    if {[catch {::brw::bench::slowTrip $code $window} trip]} {
+        lappend untrimmed [list $part $offset "trip at code $code: $trip"]
+        continue
+    }
+    lappend trips $trip
+    if {$trip < [lindex $limits 0] || $trip > [lindex $limits 1]} {
+        incr outside
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Result
+# ----------------------------------------------------------------------------
+
+set trimmed [llength $trips]
+set lines [list "corner $corner" "samples $samples" "seed $seed" "sigma_mv [format %.3f [expr {$sigma * 1e3}]]" \
+    "trimmed $trimmed" "untrimmable [llength $untrimmed]" "ties $ties" "outside_limits $outside"]
+if {$trimmed} {
+    set mean [expr {[::tcl::mathop::+ {*}$trips] / $trimmed}]
+    set squares 0.0
+    foreach trip $trips {
+        set squares [expr {$squares + ($trip - $mean) ** 2}]
+    }
+    lappend lines "trip_mean_v [format %.4f $mean]" \
+        "trip_sigma_mv [format %.2f [expr {$trimmed > 1 ? sqrt($squares / ($trimmed - 1)) * 1e3 : 0.0}]]" \
+        "trip_min_v [format %.4f [tcl::mathfunc::min {*}$trips]]" \
+        "trip_max_v [format %.4f [tcl::mathfunc::max {*}$trips]]"
+}
+foreach code [lsort -integer [dict keys $histogram]] {
+    lappend lines "code $code [dict get $histogram $code]"
+}
+foreach failure $untrimmed {
+    lassign $failure part offset reason
+    lappend lines "untrimmable $part [format %+.2f [expr {$offset * 1e3}]] mV: $reason"
+}
+set channel [open $folder/result.txt w]
+puts $channel [join $lines \n]
+close $channel
+puts [join $lines \n]

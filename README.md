@@ -42,6 +42,13 @@ The comparator-latch core (`brw_input`, `brw_shifter`, `brw_latch`,
 simulates it as extracted. The divider stays a schematic. The layout is
 shown in `doc/brw_core.png`.
 
+A Verilog-A model, `model/bootrailwatch.va`, compiled by OpenVAF, holds the
+divider's ratio at each code, the input stage's two subthreshold currents
+and their balance, the kick of `n0` onto `sense`, the chain's delay and
+the latch as continuous state. The `model` bench fits it at each corner to
+the divider and the core alone and compares its slow falling trip with the
+whole circuit's. The datasheet is `doc/datasheet.rst`.
+
 The block diagram is shown below.
 
 ```
@@ -104,7 +111,7 @@ summarised in the following table.
 | `ramp_sets_flag` | at least 1.62 V | 1.80 V | every corner | met |
 | `function_typical` | 0 errors | 0 | tt | met |
 | `function_every_corner` | 0 errors | 0 | every corner | met |
-| `model_agreement` | at most 15 mV | no figure | | no model yet, pending |
+| `model_agreement` | at most 15 mV | 10.4 mV | sf (tt 4.7, ss_cold 7.1, ff_hot 7.4, fs 2.1) | met in standalone `model` bench runs of this revision, not in that CI run |
 
 The project's own rows, from the cases of the design review, are given in
 the following table.
@@ -132,17 +139,28 @@ make test     # tcltest suite, signoff run on both configurations, then the pend
 ```
 
 The project needs `signoff`, the sign-off command installed on the
-machine, as well as xschem, ngspice, Magic, netgen, KLayout and the SKY130
+machine, as well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and the SKY130
 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and
 only `SIGNOFF PASS` is signed off. Items not met yet are listed in
 `signoff/pending` with their figures and reasons.
+
+`make model` compiles the Verilog-A model with OpenVAF into
+`build/model/bootrailwatch.osdi`, which the `model` bench and the
+population load.
 
 Other make targets record design runs outside CI: `make form` (the
 threshold form over temperature), `make gmin` (the trim and the slow
 falling trip at ss_cold with `gmin` 1e-17 against 1e-19), `make crossings`
 (the whole-circuit sequence and the rail events at slow and cold, fast and
 hot at the lowest rail, and passives against devices) and `make picture`
-(the layout picture). Their results are in `doc/review_runs.rst`.
+(the layout picture), with results in `doc/review_runs.rst`. For the
+datasheet, `make characterize` measures currents, energies, dip response
+and the shortest dip and clear at the five corners, `make curves` writes
+the tables in `doc/curves/` from the divider, temperature and
+characterisation runs, `make plots` draws the datasheet's PNG plots from
+those tables with gnuplot (Debian's `gnuplot-nox`), and `make population`
+runs the production trim on the model over 1,000 mismatch samples at each
+corner and writes `doc/population.rst`.
 
 ## 4. Layout of the project
 
@@ -154,7 +172,9 @@ The folders are listed in the following table.
 | `spice/` | `brw_core` and `bootrailwatch`, the levels above the leaves |
 | `layout/` | the Magic script that draws `brw_core`, and the script of its picture |
 | `benches/` | ngspice decks and Tcl command benches |
-| `trim/` | production trim procedure, its ngspice tester and the bench library |
+| `model/` | the Verilog-A model |
+| `trim/` | production trim procedure, its ngspice tester, the bench library, the model's block runs and fit |
 | `tests/` | tcltest suite, its cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes and failures, design review, recorded runs, layout picture |
+| `mk/` | make rules of the datasheet's characterisation and curves |
+| `doc/` | datasheet, its tables, plots and gnuplot scripts, trim population, design notes and failures, design review, recorded runs, layout picture |
