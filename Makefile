@@ -12,6 +12,14 @@ LEAVES    := brw_divider brw_input brw_shifter brw_latch brw_restorer
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 CONFIG    := signoff/bootrailwatch.toml
 
+# corner         temperature  rail
+CORNERS        := tt ss_cold ff_hot sf fs
+CORNER_tt      := 27           1.8
+CORNER_ss_cold := 0            1.62
+CORNER_ff_hot  := 70           1.98
+CORNER_sf      := 27           1.8
+CORNER_fs      := 27           1.8
+
 # xschem needs a .xschem folder in HOME, and runs started in the same
 # second need their own undo store.
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
@@ -201,7 +209,7 @@ clean:
 # trip; the model is fitted again at each corner's process and 27 C, the
 # trim temperature, and trims 1,000 parts of that spread.
 POPULATION := build/population
-POP_CORNERS := tt ss_cold ff_hot sf fs
+POP_CORNERS := $(CORNERS)
 POPRUN = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
          SIGNOFF_HEADER=$(CURDIR)/$(POPULATION)/$(1)/header.spice \
          SIGNOFF_NETLIST=$(CURDIR)/build/cells.spice \
@@ -223,10 +231,10 @@ $(POPULATION)/mismatch.txt: $(NETLISTS) $(CORE_GDS) $(CORE_LVS)
 	  done; } > $@
 
 $(POPULATION)/tt/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/tt/header.spice $(POPULATION)/mismatch.txt
-	$(call POPRUN,tt,1.8) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt $(CURDIR)/$(POPULATION)/mismatch.txt
+	$(call POPRUN,tt,$(word 2,$(CORNER_tt))) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt $(CURDIR)/$(POPULATION)/mismatch.txt
 
 $(POPULATION)/%/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/%/header.spice $(POPULATION)/tt/result.txt
-	$(call POPRUN,$*,1.8) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt
+	$(call POPRUN,$*,$(word 2,$(CORNER_$*))) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt
 
 population: $(POP_CORNERS:%=$(POPULATION)/%/result.txt)
 	tclsh benches/population_report.tcl $(POPULATION) doc/population.rst

@@ -221,13 +221,19 @@ proc dipSets {width} {
     return [expr {[::brw::bench::value $log flag_v] > $nominal / 2.0}]
 }
 
-if {![dipSets 3e-3]} {
-    puts "characterize: a 3 ms dip to 1.25 V does not set the flag, so the shortest dip is over 3000 us"
-} elseif {[dipSets 1e-6]} {
-    puts "characterize: a 1 us dip to 1.25 V already sets the flag, so the shortest dip is 1 us or less"
-} else {
-    ::brw::bench::figure dip_width_us [microseconds [shortestWidth dipSets 1e-6 3e-3]]
+# The shortest width for which probe holds, bisected between 1 us and the
+# longest width, or a line that says which end already decides it.
+proc printShortest {figure probe longest what effect} {
+    if {![$probe $longest]} {
+        puts "characterize: a [microseconds $longest] us $what does not $effect, so the shortest is over [microseconds $longest] us"
+    } elseif {[$probe 1e-6]} {
+        puts "characterize: a 1 us $what already does $effect, so the shortest is 1 us or less"
+    } else {
+        ::brw::bench::figure $figure [microseconds [shortestWidth $probe 1e-6 $longest]]
+    }
 }
+
+printShortest dip_width_us dipSets 3e-3 "dip to 1.25 V" "set the flag"
 
 # ----------------------------------------------------------------------------
 # Shortest clear
@@ -258,10 +264,4 @@ proc clearLeaves {width} {
     return [expr {[::brw::bench::value $log flag_v] < $rail / 2.0}]
 }
 
-if {![clearLeaves 5e-3]} {
-    puts "characterize: a 5 ms clear does not leave the flag clear, so the shortest clear is over 5000 us"
-} elseif {[clearLeaves 1e-6]} {
-    puts "characterize: a 1 us clear already leaves the flag clear, so the shortest clear is 1 us or less"
-} else {
-    ::brw::bench::figure clear_width_us [microseconds [shortestWidth clearLeaves 1e-6 5e-3]]
-}
+printShortest clear_width_us clearLeaves 5e-3 clear "leave the flag clear"

@@ -49,12 +49,27 @@ proc senseOffset {parameters code trip} {
     return [expr {[dict get $parameters ratio$code] * $trip - [::brw::fit::balance $stage $vsg $ut]}]
 }
 
-if {$mismatchPath ne {}} {
-    set rows [::brw::fit::readRows $mismatchPath 3]
-    lassign [lindex $rows 0] name nominalCode nominalTrip
-    if {$name ne "nominal"} {
-        error "$mismatchPath: the first line must be the nominal part"
+# Lines "name code trip", the nominal part first; any other line is an error.
+proc mismatchRows {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set rows {}
+    foreach line $lines {
+        if {![regexp {^(\S+) ([0-9]+) ([0-9]*\.[0-9]+)$} $line -> name code trip] || $code > 31} {
+            error "$path: unread line \"$line\""
+        }
+        lappend rows [list $name $code $trip]
     }
+    if {[lindex $rows 0 0] ne "nominal"} {
+        error "$path: the first line must be the nominal part"
+    }
+    return $rows
+}
+
+if {$mismatchPath ne {}} {
+    set rows [mismatchRows $mismatchPath]
+    lassign [lindex $rows 0] - nominalCode nominalTrip
     set reference [senseOffset $parameters $nominalCode $nominalTrip]
     set offsets {}
     foreach row [lrange $rows 1 end] {

@@ -2,14 +2,7 @@
 # characterize.mk  datasheet characterisation at the five corners
 # ----------------------------------------------------------------------------
 
-CHARACTERIZE := tt ss_cold ff_hot sf fs
-
-# corner              temperature  rail
-characterize_tt      := 27          1.8
-characterize_ss_cold := 0           1.62
-characterize_ff_hot  := 70          1.98
-characterize_sf      := 27          1.8
-characterize_fs      := 27          1.8
+CHARACTERIZE := $(CORNERS)
 
 CHARACTERIZE_SOURCES := benches/characterize.tcl trim/bench.tcl trim/trim.tcl trim/tester.tcl \
                         spice/bootrailwatch.spice
@@ -25,7 +18,7 @@ $(CHARACTERIZE:%=build/%/characterize/figures.txt): build/%/characterize/figures
         $(STANDALONE) build/%/header.spice $(CHARACTERIZE_SOURCES)
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	$(call RUN,$*,characterize,$(word 1,$(characterize_$*)),$(word 2,$(characterize_$*))) \
+	$(call RUN,$*,characterize,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
 	    tclsh benches/characterize.tcl > $(@:.txt=.part) 2>&1; \
 	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
 	    if [ $$status -ne 0 ]; then echo "$*: characterize failed, see $(@:.txt=.part)"; exit 1; fi; \

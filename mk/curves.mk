@@ -4,19 +4,12 @@
 
 .PHONY: curves plots
 
-CURVE_CORNERS := tt ss_cold ff_hot sf fs
-
-# corner          temperature  rail
-CURVE_tt        := 27           1.8
-CURVE_ss_cold   := 0            1.62
-CURVE_ff_hot    := 70           1.98
-CURVE_sf        := 27           1.8
-CURVE_fs        := 27           1.8
+CURVE_CORNERS := $(CORNERS)
 
 DIVIDER_RUNS     := $(CURVE_CORNERS:%=build/%/curves_divider/divider.out)
 TEMPERATURE_RUNS := $(CURVE_CORNERS:%=build/%/curves_temperature/temperature.out)
 DIP_TABLES       := $(CURVE_CORNERS:%=doc/curves/dip_%.dat)
-CORNER_TEMPS     := $(foreach corner,$(CURVE_CORNERS),$(corner) $(word 1,$(CURVE_$(corner))) C)
+CORNER_TEMPS     := $(foreach corner,$(CURVE_CORNERS),$(corner) $(word 1,$(CORNER_$(corner))) C)
 NETLIST_NOTE     := divider schematic and extracted core
 
 # ----------------------------------------------------------------------------
@@ -26,7 +19,7 @@ NETLIST_NOTE     := divider schematic and extracted core
 # A bench's output stays in its .part file, shown where the bench fails.
 build/%/curves_divider/divider.out: $(STANDALONE) build/%/header.spice benches/divider.tcl trim/bench.tcl
 	@mkdir -p $(@D)
-	$(call RUN,$*,curves_divider,$(word 1,$(CURVE_$*)),$(word 2,$(CURVE_$*))) tclsh benches/divider.tcl > $@.part 2>&1 \
+	$(call RUN,$*,curves_divider,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh benches/divider.tcl > $@.part 2>&1 \
 	    || { sed 's/^/$*: /' $@.part; exit 1; }
 	@mv $@.part $@
 	@sed 's/^/$*: /' $@
@@ -34,7 +27,7 @@ build/%/curves_divider/divider.out: $(STANDALONE) build/%/header.spice benches/d
 build/%/curves_temperature/temperature.out: $(STANDALONE) build/%/header.spice benches/temperature.tcl \
         trim/bench.tcl trim/trim.tcl trim/tester.tcl
 	@mkdir -p $(@D)
-	$(call RUN,$*,curves_temperature,$(word 1,$(CURVE_$*)),$(word 2,$(CURVE_$*))) tclsh benches/temperature.tcl > $@.part 2>&1 \
+	$(call RUN,$*,curves_temperature,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh benches/temperature.tcl > $@.part 2>&1 \
 	    || { sed 's/^/$*: /' $@.part; exit 1; }
 	@mv $@.part $@
 	@sed 's/^/$*: /' $@
