@@ -114,20 +114,25 @@ set osdi [::brw::model::osdi]
 set histogram [dict create]
 set trips {}
 set untrimmed {}
+set failed {}
 set outside 0
 set ties 0
 for {set part 1} {$part <= $samples} {incr part} {
     set offset [expr {$sigma * [gaussian]}]
     ::brw::bench::useModel $osdi $card $header $offset
     if {[catch {::brw::bench::trimCode} search]} {
-        lappend untrimmed [list $part $offset $search]
+        if {[regexp {^(every code sets the flag|no code sets the flag)$} $search]} {
+            lappend untrimmed [list $part $offset $search]
+        } else {
+            lappend failed [list $part $offset $search]
+        }
         continue
     }
     set code [dict get $search code]
     dict incr histogram $code
     incr ties [dict get $search tie]
     if {[catch {::brw::bench::slowTrip $code $window} trip]} {
-        lappend untrimmed [list $part $offset "trip at code $code: $trip"]
+        lappend failed [list $part $offset "trip at code $code: $trip"]
         continue
     }
     lappend trips $trip
@@ -142,7 +147,8 @@ for {set part 1} {$part <= $samples} {incr part} {
 
 set trimmed [llength $trips]
 set lines [list "corner $corner" "samples $samples" "seed $seed" "sigma_mv [format %.3f [expr {$sigma * 1e3}]]" \
-    "trimmed $trimmed" "untrimmable [llength $untrimmed]" "ties $ties" "outside_limits $outside"]
+    "trimmed $trimmed" "untrimmable [llength $untrimmed]" "failed [llength $failed]" "ties $ties" \
+    "outside_limits $outside"]
 if {$trimmed} {
     set mean [expr {[::tcl::mathop::+ {*}$trips] / $trimmed}]
     set squares 0.0
@@ -157,9 +163,11 @@ if {$trimmed} {
 foreach code [lsort -integer [dict keys $histogram]] {
     lappend lines "code $code [dict get $histogram $code]"
 }
-foreach failure $untrimmed {
-    lassign $failure part offset reason
-    lappend lines "untrimmable $part [format %+.2f [expr {$offset * 1e3}]] mV: $reason"
+foreach {kind parts} [list untrimmable $untrimmed failed $failed] {
+    foreach failure $parts {
+        lassign $failure part offset reason
+        lappend lines "$kind $part [format %+.2f [expr {$offset * 1e3}]] mV: [lindex [split $reason \n] 0]"
+    }
 }
 set channel [open $folder/result.txt w]
 puts $channel [join $lines \n]

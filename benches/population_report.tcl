@@ -23,13 +23,15 @@ foreach corner $corners {
             dict set result histogram $code $count
         } elseif {[regexp {^untrimmable (\d+) (.*)$} $line -> part reason]} {
             dict lappend result failures "part $part, offset $reason"
+        } elseif {[regexp {^failed (\d+) (.*)$} $line -> part reason]} {
+            dict lappend result failures "part $part, offset $reason (run failed)"
         } elseif {[regexp {^(\S+) (\S+)$} $line -> key value]} {
             dict set result $key $value
         } else {
             error "$path: unread line \"$line\""
         }
     }
-    foreach key {samples sigma_mv trimmed untrimmable outside_limits ties} {
+    foreach key {samples sigma_mv trimmed untrimmable failed outside_limits ties} {
         if {![dict exists $result $key]} {
             error "$path has no $key"
         }
@@ -55,9 +57,9 @@ proc table {header rows} {
         set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule [join [lmap width $widths cell $header {format %-${width}s $cell}] "  "] $rule]
+    set lines [list $rule [string trimright [join [lmap width $widths cell $header {format %-${width}s $cell}] "  "]] $rule]
     foreach row $rows {
-        lappend lines [join [lmap width $widths cell $row {format %-${width}s $cell}] "  "]
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-${width}s $cell}] "  "]]
     }
     lappend lines $rule
     return [join $lines \n]
@@ -82,19 +84,21 @@ set lines [list \
     "normal spread with seed [value $tt seed]; the spread ([value $tt sigma_mv] mV) was fitted to the" \
     "transistors' fixed-seed mismatch run at tt (its code and trimmed trip per" \
     "sample). After the search the part's slow falling trip was read at its" \
-    "code. A part that no code can trim is counted, with the tester's reason." \
+    "code. A part that no code can trim is counted, with the tester's reason," \
+    "and so is a part whose run failed." \
     "" \
     "The results are given in the following table. Outside means a trimmed" \
-    "trip outside the specification's 1.42 to 1.48 V." \
+    "trip outside the specification's 1.42 to 1.48 V, and a tie a code whose" \
+    "two reads differed." \
     ""]
 set rows {}
 foreach corner $corners {
     set result [dict get $results $corner]
     lappend rows [list $corner [value $result samples] [value $result trimmed] [value $result untrimmable] \
-        [value $result outside_limits] [value $result ties] [value $result trip_mean_v] \
+        [value $result failed] [value $result outside_limits] [value $result ties] [value $result trip_mean_v] \
         [value $result trip_sigma_mv] [value $result trip_min_v] [value $result trip_max_v]]
 }
-lappend lines [table {Corner Parts Trimmed Untrimmable Outside Ties {Mean (V)} {Sigma (mV)} {Min (V)} {Max (V)}} $rows] ""
+lappend lines [table {Corner Parts Trimmed Untrimmable Failed Outside Ties {Mean (V)} {Sigma (mV)} {Min (V)} {Max (V)}} $rows] ""
 
 lappend lines "The codes found are given in the following table, as parts per code." ""
 set codes {}
@@ -123,7 +127,7 @@ foreach corner $corners {
     }
 }
 if {[llength $failures]} {
-    lappend lines "The parts that no code could trim are listed below." "" {*}$failures ""
+    lappend lines "The parts that no code could trim, and those whose run failed, are listed below." "" {*}$failures ""
 } else {
     lappend lines "Every part was trimmed at every corner." ""
 }

@@ -502,13 +502,13 @@ table, each as the largest difference over the seven codes (standalone
 =======  =====================================================  ==========  =============  ==========
 Attempt  Model                                                  tt (mV)     ss_cold (mV)   sf (mV)
 =======  =====================================================  ==========  =============  ==========
-1        the stage's balance, one speed, the chain's delay      8.1         40.1 (102.5    50.4
-                                                                            at code 0)
+1        the stage's balance, one speed, the chain's delay      8.1 (codes  40.1 (102.5    50.4
+                                                                0, 15, 31)  at code 0)
 2        as 1, speed at two rails and a kick from ``n0`` onto   19.2        106.1          not run
          ``sense``, one RC from the tap's -45 degree phase
          and its capacitance at 100 kHz
 3        as 2, the stage's finite gain and MM's cancellation    6.4         106.1          not run
-4        as 3, the tap's capacitance read at the stage's own    see below   7.1            see below
+4        as 3, the tap's capacitance read at the stage's own    4.7         7.1            10.4
          frequency and the kick referred to the armed part
 =======  =====================================================  ==========  =============  ==========
 
@@ -521,10 +521,47 @@ ss_cold the kick also left ``sense`` 20 mV high after every clear, because
 it took ``n0`` at 0 V as the rest state, while the divider's compensating
 MIMs hold ``sense`` on its ratio with ``n0`` at the rail, and the model did
 not arm. Attempt 4 reads the capacitance at one over 2 pi times the
-stage's set time and refers the kick to ``n0`` below the rail plus ``trip``.
+stage's set time and refers the kick to ``n0`` below the rail plus ``trip``,
+and meets the specification's 15 mV at every corner (ff_hot 7.4 mV, fs
+2.1 mV).
 
 Two numerical faults were found on the way. A drain factor written as
 ``1 - exp(-Vds / Ut)`` overflowed where ``n0`` overshot below ground on a long
 step, and later where ``vlatch`` fell below ``n0`` after a trip; both stopped
 ngspice with "timestep too small". The drain factor is now bounded for a
 reversed channel.
+
+27. Trim range over the mismatch population
+===========================================
+
+The trim population on the model (``make population``) found that at fs
+106 parts of 1,000 cannot be trimmed: no code sets the flag at 1.45 V,
+for parts whose offset at ``sense`` is above about +8.7 mV, 1.2 times the
+spread fitted to the tt mismatch run. The nominal fs part trims to code 28,
+three codes below the top, and a step at fs is about 14 mV of rail, so the
+range holds roughly 40 mV of rail above the nominal fs trip, where the
+spread of the untrimmed trip is about 25 mV. At sf 2 parts, below
+-19 mV, read set at every code. The specification's mismatch row is run at
+tt alone, where codes 8 to 15 leave a wide margin, so no sign-off row
+fails; the population is the first run of mismatch at the skewed corners.
+A wider range at the top, which the graded divider sets (entry 15), would
+close it; the circuit was not changed here, and the item stays open in the
+pending list.
+
+At ss_cold and sf about a fifth of the parts showed a tie, two reads of the
+same code that differ. Its cause was not looked into. The search keeps the
+higher code, and every tied part trimmed inside the specification.
+
+28. Pause check of the tester
+=============================
+
+In the first population run two parts failed with "the transient paused
+at 2.012001e-02 s, not between 0.020110006 s and 0.020120006 s", and the
+search reported only "child process exited abnormally", from the close of
+the stopped tester. The close of a failed tester is now caught, so the
+message that stopped it is reported. The tester read the simulated time
+from ngspice's ``print``, which gives seven digits, so it now sets
+``numdgt`` to 15. With that, the second run showed three parts (one each at
+tt, ss_cold and sf) paused exactly on the hold point, which the check
+refused although the points added next begin there. The hold point is now
+allowed, to within a picosecond, and the third run had no failed part.

@@ -227,9 +227,13 @@ proc ::brw::bench::trimCode {} {
     set tester [openTester trim $trimTemp]
     try {
         set result [::brw::trim::searchDict $tester]
-    } finally {
-        closeTester $tester
+    } on error {message options} {
+        # A tester that stopped on an error exits non-zero, and that close
+        # must not hide the error.
+        catch {closeTester $tester}
+        return -options $options $message
     }
+    closeTester $tester
     return $result
 }
 
@@ -316,9 +320,11 @@ proc ::brw::bench::stepTrip {code} {
     try {
         set trip [::brw::trim::bisect $tester $code {*}$stepWindow -arm [lindex $stepWindow 1] \
             -clear $clearWidth -wait $stepWait -tolerance $tolerance]
-    } finally {
-        closeTester $tester
+    } on error {message options} {
+        catch {closeTester $tester}
+        return -options $options $message
     }
+    closeTester $tester
     return $trip
 }
 

@@ -103,6 +103,10 @@ set temperatureSeen 0
 set spice [open [list | ngspice -p $deck 2>@1] r+]
 fconfigure $spice -buffering line
 spice "set noaskquit"
+
+# The pause check compares times a few nanoseconds apart at tens of
+# milliseconds, beyond the seven digits that print gives by default.
+spice "set numdgt=15"
 if {[dict get $options -settemp]} {
     spice "option temp=$temperature"
 }
@@ -198,8 +202,8 @@ proc simulatedTime {} {
 # source sets a breakpoint only at its next point, and one whose list has
 # ended sets none again, so every source holds its level to the read time
 # and to one guard beyond it. The step after the read breakpoint is a tenth
-# of the guard at most, so the transient pauses before the hold point, and
-# the points added after the pause follow it.
+# of the guard at most, so the transient pauses at or before the hold
+# point, and the points added after the pause follow it.
 proc readFlag {wait} {
     global now rail running points
     set read [expr {$now + $wait}]
@@ -222,8 +226,10 @@ proc readFlag {wait} {
     if {!$::temperatureSeen} {
         fail "the transient ran no analysis"
     }
+    # The pause may land on the hold point itself, where the points added
+    # next begin, so the hold point is allowed to within a picosecond.
     set reached [simulatedTime]
-    if {$reached < $read || $reached >= $hold} {
+    if {$reached < $read || $reached > $hold + 1e-12} {
         fail "the transient paused at $reached s, not between $read s and $hold s"
     }
     set now $hold

@@ -123,6 +123,13 @@ the following table.
 | `fall_no_false_set` | at most 0.18 V | 0.2 uV | tt | met |
 | `step_trip_agreement` | at most 5 mV | 40.4 mV | ss_cold (sf 14.1 mV, others under 0.3 mV) | missed, pending |
 
+The trim on the Verilog-A model over 1,000 mismatch parts at each corner
+(`make population` of this revision, `doc/population.rst`) put every
+trimmed part inside 1.42 to 1.48 V, but 106 parts at fs cannot be trimmed
+(no code sets the flag at 1.45 V) and 2 at sf (every code sets it); this
+is listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives
+the characteristics at each corner with the run that made each figure.
+
 The trim codes found at 1.45 V and 27 C are 11, 14, 10, 2 and 28 at tt,
 ss_cold, ff_hot, sf and fs. The drawn core `brw_core` is 55.6 x 46.6 um
 (2593 um2), clean in Magic and KLayout DRC, matched in LVS, and meets
