@@ -32,7 +32,10 @@ Every figure below says whether it comes from transistors (the divider's
 schematic with the core as extracted from its layout) or from the model,
 and names the run that made it. "Sign-off run" means the ``signoff run`` in
 the clean-clone CI run of commit 38bc7ea, whose circuits are those of this
-revision.
+revision. The make targets and the standalone ``model`` bench runs named
+"of this revision" ran on this revision's circuits and benches, before the
+trim tester's last change (design notes, entry 28), which touches neither
+a circuit nor a figure.
 
 2. Pins
 =======
