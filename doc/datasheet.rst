@@ -102,7 +102,7 @@ The specification's limits are 1.42 to 1.48 V at 27 C, 1.33 to 1.57 V from
 The DC trip of every code is shown in ``trip_code.png`` and the trip over
 temperature with the 27 C code in ``trip_temperature.png`` (transistors,
 ``make curves`` of this revision). At ss_cold and sf the DC trip lies 20
-to 50 mV above the slow falling trip, because ``n0`` pulls ``sense`` down
+to 52 mV above the slow falling trip, because ``n0`` pulls ``sense`` down
 through the input nfet's drain overlap as it falls and the string restores
 ``sense`` only slowly at those corners (design notes, entry 25).
 

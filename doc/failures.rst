@@ -478,17 +478,22 @@ the long steps that these benches take. Fix: every run uses
 
 The ``divider`` bench takes each code's trip from a DC sweep with clear
 held, where ``n0`` crosses half of ``vlatch``. The slow falling trip, which
-the trip rows use, lies below it by 3 to 6 mV at tt and by 30 to 45 mV at
-ss_cold (code 15, 1.4573 V DC against 1.4271 V slow) and 20 to 50 mV at sf
-(standalone ``model`` bench runs, which read both). The first inverter
-flips where ``n0`` crosses half of ``vlatch``, so the DC criterion is right,
-and the difference is dynamic: as ``n0`` falls it pulls ``sense`` down
-through the input nfet's 13.4 fF of drain overlap, against about 1 pF that
-``sense`` shows at the stage's own frequency, and the string restores
-``sense`` only over tens to hundreds of milliseconds at those corners. The
-slow trips' steps are up to 2 mV smaller than the DC steps, so
-``trim_step`` and ``trim_monotonic``, which take the DC steps, are not eased
-by the DC method. No change was made to the circuit.
+the trip rows use, lies below it by 3 to 6 mV at tt, 30 to 46 mV at ss_cold
+and 20 to 52 mV at sf over codes 0 to 31 (standalone ``model`` bench runs:
+the circuit's slow trip against the balance that the fit takes from the
+blocks, which agreed with DC sweeps of the whole circuit within 1.7 mV where
+both were run; at ss_cold, code 15, the sweep gives 1.4573 V and the slow
+trip 1.4271 V). The first inverter flips where ``n0`` crosses half of
+``vlatch`` (DC sweep of the core at tt, 1.5 V), so the DC criterion is the
+circuit's own, and the difference is dynamic: as ``n0`` falls it pulls
+``sense`` down through the input nfet's 13.4 fF of drain overlap, against
+about 1 pF that ``sense`` shows at the stage's own frequency, and the string
+restores ``sense`` only over tens to hundreds of milliseconds at those
+corners. The model, which holds that kick, reproduces the slow trips
+within 10.5 mV (entry 26). Averaged over the compared codes, the slow
+trips' steps are up to 2 mV smaller than the DC steps, so ``trim_step`` and
+``trim_monotonic``, which take the DC steps, are not eased by the DC
+method. No change was made to the circuit.
 
 26. Model trip on a slow ramp
 =============================
