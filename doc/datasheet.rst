@@ -219,8 +219,11 @@ the higher code, because it has read set at least once. A part takes 9
 probes, 90 ms of clears and waits after its power-up ramp. Any reply
 outside the protocol stops the trim with an error and no code.
 
-The trimmed trip lies between 1.45 V and one step above it, 1.451 to
-1.465 V at the five corners (transistors, sign-off run).
+The trimmed trip of the nominal part is 1.451 to 1.465 V at the five
+corners (transistors, sign-off run). A probe reads the flag at a held rail,
+and the slow falling trip can lie below that reading, so a trimmed part
+may trip a little below 1.45 V: on the model the trimmed trips reach down
+to 1.432 V at sf (section 4.1).
 
 4.1 Population
 --------------
