@@ -39,6 +39,17 @@ set header [::brw::model::header 27]
 # Offset spread from the transistors' mismatch run
 # ----------------------------------------------------------------------------
 
+# Mean and sample standard deviation, 0 for a single value.
+proc meanSigma {values} {
+    set count [llength $values]
+    set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {$count > 1 ? sqrt($squares / ($count - 1)) : 0.0}]]
+}
+
 # A sample's offset is the sense shift that puts the model's balance at that
 # sample's trip and code, less the same for the nominal part, so the model's
 # lag on the slow ramp cancels.
@@ -80,12 +91,7 @@ if {$mismatchPath ne {}} {
     if {$count < 10} {
         error "$mismatchPath holds $count samples, too few for a spread"
     }
-    set mean [expr {[::tcl::mathop::+ {*}$offsets] / $count}]
-    set squares 0.0
-    foreach offset $offsets {
-        set squares [expr {$squares + ($offset - $mean) ** 2}]
-    }
-    set sigma [expr {sqrt($squares / ($count - 1))}]
+    lassign [meanSigma $offsets] mean sigma
     set channel [open $spreadPath w]
     puts $channel "samples $count"
     puts $channel "mean_v $mean"
@@ -150,13 +156,9 @@ set lines [list "corner $corner" "samples $samples" "seed $seed" "sigma_mv [form
     "trimmed $trimmed" "untrimmable [llength $untrimmed]" "failed [llength $failed]" "ties $ties" \
     "outside_limits $outside"]
 if {$trimmed} {
-    set mean [expr {[::tcl::mathop::+ {*}$trips] / $trimmed}]
-    set squares 0.0
-    foreach trip $trips {
-        set squares [expr {$squares + ($trip - $mean) ** 2}]
-    }
+    lassign [meanSigma $trips] mean spread
     lappend lines "trip_mean_v [format %.4f $mean]" \
-        "trip_sigma_mv [format %.2f [expr {$trimmed > 1 ? sqrt($squares / ($trimmed - 1)) * 1e3 : 0.0}]]" \
+        "trip_sigma_mv [format %.2f [expr {$spread * 1e3}]]" \
         "trip_min_v [format %.4f [tcl::mathfunc::min {*}$trips]]" \
         "trip_max_v [format %.4f [tcl::mathfunc::max {*}$trips]]"
 }

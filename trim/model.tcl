@@ -68,6 +68,35 @@ proc ::brw::model::writeDeck {path lines} {
 # Divider alone
 # ----------------------------------------------------------------------------
 
+# The divider alone on a rail source, every node set near its ratio of that
+# rail, with more lines before the options. Each trim bit follows the rail
+# through a gain of 0 or 1, which codeLines sets.
+proc ::brw::model::dividerLines {title rail {extra {}}} {
+    set lines [list "* $title" \
+        ".include [::brw::bench::setting header]" \
+        ".include [::brw::bench::setting netlist]" \
+        "" \
+        "vsupply vdd 0 dc $rail"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "etrim$bit trim$bit 0 vdd 0 0"
+    }
+    lappend lines "xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 sense bias brw_divider" \
+        {*}$extra ".options klu" ""
+    dict for {node ratio} [::brw::bench::stringRatios] {
+        set name [expr {$node in {bias sense} ? $node : "xdivider.$node"}]
+        lappend lines [format ".nodeset v(%s)=%.6f" $name [expr {$ratio * $rail}]]
+    }
+    return $lines
+}
+
+proc ::brw::model::codeLines {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alter @etrim$bit\[gain\] = [expr {($code >> $bit) & 1}]"
+    }
+    return $lines
+}
+
 # sense and bias over a falling rail for every code, one sweep a code in a
 # single run. Returns {senseTables biasTable}: a table {rail ratio} for each
 # code, and one for bias, which no code moves.
@@ -75,29 +104,14 @@ proc ::brw::model::dividerRun {} {
     variable dividerRails
     set folder [::brw::bench::folder]
     lassign $dividerRails high low step
-    set lines [list "* divider alone, every code" \
-        ".include [::brw::bench::setting header]" \
-        ".include [::brw::bench::setting netlist]" \
-        "" \
-        "* each trim bit follows the rail through a gain of 0 or 1" \
-        "vsupply vdd 0 dc $high"]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "etrim$bit trim$bit 0 vdd 0 0"
+    set lines [dividerLines "divider alone, every code" $high]
+    lappend lines ".control"
+    for {set code 0} {$code < 32} {incr code} {
+        lappend lines {*}[codeLines $code] \
+            "dc vsupply $high $low -$step" \
+            "wrdata $folder/divider_code_$code v(sense) v(bias)"
     }
-    lappend lines "xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 sense bias brw_divider" \
-        ".options klu" ""
-    dict for {node ratio} [::brw::bench::stringRatios] {
-        set name [expr {$node in {bias sense} ? $node : "xdivider.$node"}]
-        lappend lines [format ".nodeset v(%s)=%.6f" $name [expr {$ratio * $high}]]
-    }
-    lappend lines ".control" "let code = 0" "while code < 32"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "let bit = floor(code / [expr {1 << $bit}]) - 2 * floor(code / [expr {2 << $bit}])" \
-            "alter @etrim$bit\[gain\] = bit"
-    }
-    lappend lines "dc vsupply $high $low -$step" \
-        "wrdata $folder/divider_code_\$&code v(sense) v(bias)" \
-        "let code = code + 1" "end" ".endc" ".end"
+    lappend lines ".endc" ".end"
     set path [writeDeck $folder/divider.spice $lines]
     ::brw::bench::batch $path
 
@@ -191,7 +205,8 @@ proc ::brw::model::coreRun {biasTable} {
 
 # Time from a step of sense past the balance to the flag set, for each
 # overdrive, at one rail. The part powers up with sense below the balance,
-# is cleared for the trim's clear width, and settles before the step.
+# is cleared for armClear, longer than the trim's clear, and settles before
+# the step.
 proc ::brw::model::setTimes {speedRail bias level} {
     variable armedOffset
     variable overdrives
@@ -264,29 +279,12 @@ proc ::brw::model::tapRun {trips gateFarads frequency} {
     variable tapSweep
     set folder [::brw::bench::folder]
     lassign $tapSweep low high
-    set first [lindex $trips 0]
-    set lines [list "* divider alone, sense impedance at each code's trip" \
-        ".include [::brw::bench::setting header]" \
-        ".include [::brw::bench::setting netlist]" \
-        "" \
-        "vsupply vdd 0 dc $first"]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "etrim$bit trim$bit 0 vdd 0 0"
-    }
-    lappend lines "xdivider vdd 0 trim4 trim3 trim2 trim1 trim0 sense bias brw_divider" \
-        "cgate sense 0 $gateFarads" \
-        "isense 0 sense dc 0 ac 1" \
-        ".options klu" ""
-    dict for {node ratio} [::brw::bench::stringRatios] {
-        set name [expr {$node in {bias sense} ? $node : "xdivider.$node"}]
-        lappend lines [format ".nodeset v(%s)=%.6f" $name [expr {$ratio * $first}]]
-    }
+    set lines [dividerLines "divider alone, sense impedance at each code's trip" [lindex $trips 0] \
+        [list "cgate sense 0 $gateFarads" "isense 0 sense dc 0 ac 1"]]
     lappend lines ".control"
     for {set code 0} {$code < 32} {incr code} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            lappend lines "alter @etrim$bit\[gain\] = [expr {($code >> $bit) & 1}]"
-        }
-        lappend lines "alter vsupply dc = [lindex $trips $code]" \
+        lappend lines {*}[codeLines $code] \
+            "alter vsupply dc = [lindex $trips $code]" \
             "ac dec 10 $low $high" \
             "let resistive = real(v(sense))" \
             "let reactive = imag(v(sense))" \
