@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile  netlists, main job, tests and design-review runs
+# Makefile  netlists, layout, model, main job and tests
 # ----------------------------------------------------------------------------
 
 PDK_ROOT  ?= /opt/pdk
@@ -36,7 +36,7 @@ RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
              SIGNOFF_TEMP=$(3) SIGNOFF_VDD=$(4) SIGNOFF_CORNER=$(1)
 
-.PHONY: all netlist model main test tcltest signoff pending form gmin crossings population clean
+.PHONY: all netlist model main test tcltest signoff pending clean
 .SECONDARY:
 
 all: main
@@ -171,76 +171,12 @@ picture: doc/brw_core.png
 doc/brw_core.png: $(CORE_GDS) layout/brw_core_png.py
 	$(PYTHON_EXE) layout/brw_core_png.py $< $@
 
-# ----------------------------------------------------------------------------
-# Design-review runs, recorded in doc/
-# ----------------------------------------------------------------------------
-
-form: $(SPICEINIT)
-	tclsh benches/threshold_form.tcl
-
-gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
-	$(call RUN,ss_cold,gmin17,0,1.62) tclsh benches/trim.tcl
-	$(call RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
-
-# Crossings of the specification's ranges: each bench runs once at slow and
-# cold, fast and hot at the lowest rail, and passives against devices. Slow
-# and cold is the ss_cold corner's own header.
-CROSSINGS := ss_cold cross_ff_hot_low cross_ss_low_rc cross_ff_high_rc
-
-crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
-	$(call RUN,ss_cold,cross_function,0,1.62) tclsh benches/function.tcl
-	$(call RUN,ss_cold,cross_events,0,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ff_hot_low,function,70,1.62) tclsh benches/function.tcl
-	$(call RUN,cross_ff_hot_low,events,70,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ss_low_rc,function,0,1.62) tclsh benches/function.tcl
-	$(call RUN,cross_ss_low_rc,events,0,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ff_high_rc,function,70,1.98) tclsh benches/function.tcl
-	$(call RUN,cross_ff_high_rc,events,70,1.98) tclsh benches/events.tcl
-
-
 clean:
 	rm -rf build
 
 # ----------------------------------------------------------------------------
-# Trim population on the model, recorded in doc/
+# Design runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
 
-# The transistors' mismatch run at tt gives each sample's code and trimmed
-# trip; the model is fitted again at each corner's process and 27 C, the
-# trim temperature, and trims 1,000 parts of that spread.
-POPULATION := build/population
-POP_CORNERS := $(CORNERS)
-POPRUN = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
-         SIGNOFF_HEADER=$(CURDIR)/$(POPULATION)/$(1)/header.spice \
-         SIGNOFF_NETLIST=$(CURDIR)/build/cells.spice \
-         SIGNOFF_DIR=$(CURDIR)/$(POPULATION)/$(1) \
-         SIGNOFF_TEMP=27 SIGNOFF_VDD=$(2) SIGNOFF_CORNER=$(1)
-
-$(POPULATION)/%/header.spice: build/%/header.spice
-	@mkdir -p $(dir $@)
-	sed 's/^\.temp .*/.temp 27/' $< > $@
-
-$(POPULATION)/mismatch.txt: $(NETLISTS) $(CORE_GDS) $(CORE_LVS)
-	@mkdir -p $(dir $@)
-	signoff sim $(CONFIG) trim --corner tt > $(POPULATION)/mismatch_run.log
-	{ for run in build/signoff/bootrailwatch.sim.trim/spec/trim/tt_temp_27 \
-	      build/signoff/bootrailwatch.sim.trim/spec/trim/tt_temp_27_sample_*; do \
-	    name=$$(basename $$run | sed 's/^tt_temp_27$$/nominal/; s/^tt_temp_27_sample_/sample/'); \
-	    awk -v name=$$name '$$1 == "code" {code = $$3} $$1 == "trip_v" {trip = $$3} \
-	        END {if (code == "" || trip == "") exit 1; print name, code, trip}' $$run/command.log || exit 1; \
-	  done; } > $@
-
-$(POPULATION)/tt/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/tt/header.spice $(POPULATION)/mismatch.txt
-	$(call POPRUN,tt,$(word 2,$(CORNER_tt))) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt $(CURDIR)/$(POPULATION)/mismatch.txt
-
-$(POPULATION)/%/result.txt: $(STANDALONE) build/model/bootrailwatch.osdi $(POPULATION)/%/header.spice $(POPULATION)/tt/result.txt
-	$(call POPRUN,$*,$(word 2,$(CORNER_$*))) tclsh benches/population.tcl $(CURDIR)/$(POPULATION)/spread.txt
-
-population: $(POP_CORNERS:%=$(POPULATION)/%/result.txt)
-	tclsh benches/population_report.tcl $(POPULATION) doc/population.rst
-
-# ----------------------------------------------------------------------------
-# Datasheet runs and curves, recorded in doc/
-# ----------------------------------------------------------------------------
-
-include mk/characterize.mk mk/curves.mk
+include characterization/review.mk characterization/population.mk
+include characterization/characterize.mk characterization/curves.mk

@@ -2,7 +2,7 @@
 # divider.tcl  DC trip of each trim code, largest and smallest step
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # drift.tcl  trip at the row temperature with the 27 C code
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set code [::brw::bench::trimmedCode]

@@ -2,7 +2,7 @@
 # events.tcl  dip, low rail and recovery after a 27 C trim
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set code [::brw::bench::trimmedCode]

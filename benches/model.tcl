@@ -2,7 +2,7 @@
 # model.tcl  model fit at the corner, trip against transistors
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_model 1.0
 
 set folder [::brw::bench::folder]

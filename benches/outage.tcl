@@ -2,7 +2,7 @@
 # outage.tcl  flag after a total loss of the rail
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set code [::brw::bench::trimmedCode]

@@ -2,7 +2,7 @@
 # step_trip.tcl  falling trip after a step against the slow ramp
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set code [::brw::bench::trimmedCode]

@@ -2,7 +2,7 @@
 # trim.tcl  production trim at 1.45 V, then the trip at that code
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set search [::brw::bench::trimCode]

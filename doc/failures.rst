@@ -15,7 +15,7 @@ than ``signoff sim``.
 =================
 
 Both forms of the input stage were simulated by ``make form``
-(``benches/threshold_form.tcl``) with an ideal sense ratio, so that the
+(``characterization/threshold_form.tcl``) with an ideal sense ratio, so that the
 figures belong to the stage and its divider alone. Form A is the stage as
 built: the load's source on the rail and its gate on 0.5526 of the rail,
 the nfet 24 um in two fingers, sense at 0.1265 of the rail (code 11). Form

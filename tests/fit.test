@@ -7,7 +7,7 @@ package require tcltest 2.5
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set testDirectory [file dirname [file normalize [info script]]]
-lappend auto_path [file join [file dirname $testDirectory] trim]
+lappend auto_path [file dirname $testDirectory]
 package require brw_fit 1.0
 
 proc case {name} {

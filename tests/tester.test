@@ -7,7 +7,7 @@ package require tcltest 2.5
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set testDirectory [file dirname [file normalize [info script]]]
-set trimDirectory [file join [file dirname $testDirectory] trim]
+set simDirectory [file join [file dirname $testDirectory] sim]
 
 # ----------------------------------------------------------------------------
 # Tester harness
@@ -16,9 +16,9 @@ set trimDirectory [file join [file dirname $testDirectory] trim]
 # Sends the commands in turn and returns the replies, up to the first error
 # reply, then the tester's exit status.
 proc session {commands {temperature 27}} {
-    global testDirectory trimDirectory
+    global testDirectory simDirectory
     close [file tempfile logFile tester.log]
-    set command [list | [info nameofexecutable] [file join $trimDirectory tester.tcl] \
+    set command [list | [info nameofexecutable] [file join $simDirectory tester.tcl] \
         [file join $testDirectory cases tester_stub.spice] $logFile -temp $temperature 2>@1]
     set chan [open $command r+]
     fconfigure $chan -buffering line

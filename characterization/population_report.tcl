@@ -2,7 +2,7 @@
 # population_report.tcl  trim population results as a datasheet page
 # ----------------------------------------------------------------------------
 #
-# Usage: tclsh benches/population_report.tcl FOLDER OUTPUT
+# Usage: tclsh characterization/population_report.tcl FOLDER OUTPUT
 
 lassign $argv folder output
 set corners {tt ss_cold ff_hot sf fs}
@@ -75,8 +75,8 @@ set lines [list \
     "Trim population on model" \
     "=========================" \
     "" \
-    "This page is written by ``make population`` (benches/population.tcl and" \
-    "benches/population_report.tcl) and is not edited by hand. The production" \
+    "This page is written by ``make population`` (characterization/population.tcl and" \
+    "characterization/population_report.tcl) and is not edited by hand. The production" \
     "trim procedure ran on the Verilog-A model with the rail held at 1.45 V," \
     "a 5 ms clear and a 5 ms wait, as on the transistors, at 27 C. The model" \
     "was fitted at each corner's process and passives at 27 C from the divider" \

@@ -2,7 +2,7 @@
 # temperature.tcl  slow falling trip over temperature, 27 C code
 # ----------------------------------------------------------------------------
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 set temperatures {0 15 27 40 55 70}

@@ -209,7 +209,7 @@ proc ::brw::bench::openTester {name temperature} {
     set folder [folder]
     set path [deck $folder/$name.spice "trim probes" {0 0} {0 0} 0]
     set override [expr {abs($temperature - [setting temp]) > 0.01}]
-    set command [list | [info nameofexecutable] $root/trim/tester.tcl $path $folder/$name.log \
+    set command [list | [info nameofexecutable] $root/sim/tester.tcl $path $folder/$name.log \
         -temp $temperature -settemp $override 2>@1]
     set channel [open $command r+]
     fconfigure $channel -buffering line

@@ -9,7 +9,7 @@
 # leave on stdout. The analysis must run at CELSIUS, and -settemp 1 sets it.
 
 package require Tcl 8.6
-lappend auto_path [file dirname [file normalize [info script]]]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_bench 1.0
 
 lassign $argv deck logFile

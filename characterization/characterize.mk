@@ -4,7 +4,7 @@
 
 CHARACTERIZE := $(CORNERS)
 
-CHARACTERIZE_SOURCES := benches/characterize.tcl trim/bench.tcl trim/trim.tcl trim/tester.tcl \
+CHARACTERIZE_SOURCES := characterization/characterize.tcl sim/bench.tcl trim/trim.tcl sim/tester.tcl \
                         spice/bootrailwatch.spice
 
 .PHONY: characterize
@@ -19,7 +19,7 @@ $(CHARACTERIZE:%=build/%/characterize/figures.txt): build/%/characterize/figures
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	$(call RUN,$*,characterize,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
-	    tclsh benches/characterize.tcl > $(@:.txt=.part) 2>&1; \
+	    tclsh characterization/characterize.tcl > $(@:.txt=.part) 2>&1; \
 	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
 	    if [ $$status -ne 0 ]; then echo "$*: characterize failed, see $(@:.txt=.part)"; exit 1; fi; \
 	    mv $(@:.txt=.part) $@

@@ -2,13 +2,13 @@
 # population.tcl  production trim on the model over a mismatch population
 # ----------------------------------------------------------------------------
 #
-# Usage: tclsh benches/population.tcl SPREAD ?MISMATCH?
+# Usage: tclsh characterization/population.tcl SPREAD ?MISMATCH?
 #
 # MISMATCH lists the transistors' mismatch run as lines "sample code trip",
 # with the sample "nominal" first. Where it is given, the offset spread is
 # fitted from it and written to SPREAD; otherwise SPREAD is read.
 
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] trim]
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require brw_model 1.0
 
 lassign $argv spreadPath mismatchPath

@@ -178,10 +178,11 @@ The folders are listed in the following table.
 | `xschem/` | leaf schematics: `brw_divider` (with its size table and writer), `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer` |
 | `spice/` | `brw_core` and `bootrailwatch`, the levels above the leaves |
 | `layout/` | the Magic script that draws `brw_core`, and the script of its picture |
-| `benches/` | ngspice decks and Tcl command benches |
-| `model/` | the Verilog-A model |
-| `trim/` | production trim procedure, its ngspice tester, the bench library, the model's block runs and fit |
+| `benches/` | the ngspice decks and Tcl command benches that signoff runs |
+| `model/` | the Verilog-A model, its block runs and its fit |
+| `trim/` | the production trim procedure alone |
+| `sim/` | the simulation library: the ngspice tester and the bench helpers |
 | `tests/` | tcltest suite, its cases and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `mk/` | make rules of the datasheet's characterisation and curves |
+| `characterization/` | design runs outside CI (characterisation, curves, temperature, threshold form, population, gmin, crossings) and their make rules |
 | `doc/` | datasheet, its tables, plots and gnuplot scripts, trim population, design notes and failures, design review, recorded runs, layout picture |
