@@ -4,7 +4,6 @@
 
 PDK_ROOT  ?= /opt/pdk
 KIT       := $(PDK_ROOT)/sky130A
-MODELS    := $(KIT)/libs.tech/combined/sky130.lib.spice
 STDCELLS  := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
 
@@ -30,7 +29,7 @@ XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 # options as the sign-off configuration; each corner's header takes the
 # passives that its corner names, typical where it names none.
 SPICEINIT := build/spiceinit/.spiceinit
-RUN        = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
+CORNER_RUN = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit \
              SIGNOFF_HEADER=$(CURDIR)/build/$(1)/header.spice \
              SIGNOFF_NETLIST=$(CURDIR)/build/cells.spice \
              SIGNOFF_DIR=$(CURDIR)/build/$(1)/$(2) \
@@ -66,33 +65,28 @@ $(SPICEINIT):
 	@mkdir -p $(dir $@)
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $@
 
-# header NAME PROCESS TEMP VDD
+# header NAME FET RES CAP RESCAP TEMP VDD: the kit's model files one by one,
+# as signoff's own runs include them, which loads in well under a second
+# where the .lib section takes about ten.
 define header
-build/$(1)/header.spice:
-	@mkdir -p build/$(1)
-	printf '.lib $(MODELS) $(2)\n.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(3)\n.param vdd=$(4)\n' > $$@
-endef
-$(eval $(call header,tt,tt,27,1.8))
-$(eval $(call header,sf,sf,27,1.8))
-$(eval $(call header,fs,fs,27,1.8))
-
-# header_split NAME FET RES CAP TEMP VDD, for passives apart from the devices
-define header_split
 build/$(1)/header.spice:
 	@mkdir -p build/$(1)
 	{ printf '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n'; \
 	  for part in continuous/parameters_fet_$(2) continuous/parameters_res_$(3) continuous/parameters_cap_$(4) \
 	      continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
 	      continuous/models_resistors continuous/models_capacitors corners/$(2) corners/$(2)/specialized_cells \
-	      rescap/res_$(3)__cap_$(4) rescap/res_$(3)__cap_$(4)__lin; do \
+	      rescap/$(5) rescap/$(5)__lin; do \
 	    printf '.include $(KIT)/libs.tech/combined/%s.spice\n' $$$$part; done; \
-	  printf '.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(5)\n.param vdd=$(6)\n'; } > $$@
+	  printf '.option seed=1 gmin=1e-17 abstol=1e-15 itl1=500 itl2=500 method=gear\n.temp $(6)\n.param vdd=$(7)\n'; } > $$@
 endef
-$(eval $(call header_split,ss_cold,ss,high,high,0,1.62))
-$(eval $(call header_split,ff_hot,ff,low,low,70,1.98))
-$(eval $(call header_split,cross_ff_hot_low,ff,low,low,70,1.62))
-$(eval $(call header_split,cross_ss_low_rc,ss,low,low,0,1.62))
-$(eval $(call header_split,cross_ff_high_rc,ff,high,high,70,1.98))
+$(eval $(call header,tt,tt,nom,nom,res_typical__cap_typical,27,1.8))
+$(eval $(call header,sf,sf,nom,nom,res_typical__cap_typical,27,1.8))
+$(eval $(call header,fs,fs,nom,nom,res_typical__cap_typical,27,1.8))
+$(eval $(call header,ss_cold,ss,high,high,res_high__cap_high,0,1.62))
+$(eval $(call header,ff_hot,ff,low,low,res_low__cap_low,70,1.98))
+$(eval $(call header,cross_ff_hot_low,ff,low,low,res_low__cap_low,70,1.62))
+$(eval $(call header,cross_ss_low_rc,ss,low,low,res_low__cap_low,0,1.62))
+$(eval $(call header,cross_ff_high_rc,ff,high,high,res_high__cap_high,70,1.98))
 
 build/ss_cold_gmin19/header.spice: build/ss_cold/header.spice
 	@mkdir -p $(dir $@)
@@ -117,8 +111,8 @@ build/model/bootrailwatch.osdi: model/bootrailwatch.va
 # ----------------------------------------------------------------------------
 
 main: $(STANDALONE) build/tt/header.spice
-	$(call RUN,tt,function,27,1.8) tclsh benches/function.tcl
-	$(call RUN,tt,trim,27,1.8) tclsh benches/trim.tcl
+	$(call CORNER_RUN,tt,function,27,1.8) tclsh benches/function.tcl
+	$(call CORNER_RUN,tt,trim,27,1.8) tclsh benches/trim.tcl
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -180,3 +174,9 @@ clean:
 
 include characterization/review.mk characterization/population.mk
 include characterization/characterize.mk characterization/curves.mk
+
+# ----------------------------------------------------------------------------
+# Results page of a named sign-off run
+# ----------------------------------------------------------------------------
+
+include doc/results.mk

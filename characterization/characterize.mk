@@ -18,7 +18,7 @@ $(CHARACTERIZE:%=build/%/characterize/figures.txt): build/%/characterize/figures
         $(STANDALONE) build/%/header.spice $(CHARACTERIZE_SOURCES)
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	$(call RUN,$*,characterize,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
+	$(call CORNER_RUN,$*,characterize,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
 	    tclsh characterization/characterize.tcl > $(@:.txt=.part) 2>&1; \
 	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
 	    if [ $$status -ne 0 ]; then echo "$*: characterize failed, see $(@:.txt=.part)"; exit 1; fi; \

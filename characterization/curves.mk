@@ -19,7 +19,7 @@ NETLIST_NOTE     := divider schematic and extracted core
 # A bench's output stays in its .part file, shown where the bench fails.
 build/%/curves_divider/divider.out: $(STANDALONE) build/%/header.spice benches/divider.tcl sim/bench.tcl
 	@mkdir -p $(@D)
-	$(call RUN,$*,curves_divider,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh benches/divider.tcl > $@.part 2>&1 \
+	$(call CORNER_RUN,$*,curves_divider,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh benches/divider.tcl > $@.part 2>&1 \
 	    || { sed 's/^/$*: /' $@.part; exit 1; }
 	@mv $@.part $@
 	@sed 's/^/$*: /' $@
@@ -27,7 +27,7 @@ build/%/curves_divider/divider.out: $(STANDALONE) build/%/header.spice benches/d
 build/%/curves_temperature/temperature.out: $(STANDALONE) build/%/header.spice characterization/temperature.tcl \
         sim/bench.tcl trim/trim.tcl sim/tester.tcl
 	@mkdir -p $(@D)
-	$(call RUN,$*,curves_temperature,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh characterization/temperature.tcl > $@.part 2>&1 \
+	$(call CORNER_RUN,$*,curves_temperature,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) tclsh characterization/temperature.tcl > $@.part 2>&1 \
 	    || { sed 's/^/$*: /' $@.part; exit 1; }
 	@mv $@.part $@
 	@sed 's/^/$*: /' $@

@@ -8,8 +8,8 @@ form: $(SPICEINIT)
 	tclsh characterization/threshold_form.tcl
 
 gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
-	$(call RUN,ss_cold,gmin17,0,1.62) tclsh benches/trim.tcl
-	$(call RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
+	$(call CORNER_RUN,ss_cold,gmin17,0,1.62) tclsh benches/trim.tcl
+	$(call CORNER_RUN,ss_cold_gmin19,gmin19,0,1.62) tclsh benches/trim.tcl
 
 # Crossings of the specification's ranges: each bench runs once at slow and
 # cold, fast and hot at the lowest rail, and passives against devices. Slow
@@ -17,11 +17,11 @@ gmin: $(STANDALONE) build/ss_cold/header.spice build/ss_cold_gmin19/header.spice
 CROSSINGS := ss_cold cross_ff_hot_low cross_ss_low_rc cross_ff_high_rc
 
 crossings: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
-	$(call RUN,ss_cold,cross_function,0,1.62) tclsh benches/function.tcl
-	$(call RUN,ss_cold,cross_events,0,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ff_hot_low,function,70,1.62) tclsh benches/function.tcl
-	$(call RUN,cross_ff_hot_low,events,70,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ss_low_rc,function,0,1.62) tclsh benches/function.tcl
-	$(call RUN,cross_ss_low_rc,events,0,1.62) tclsh benches/events.tcl
-	$(call RUN,cross_ff_high_rc,function,70,1.98) tclsh benches/function.tcl
-	$(call RUN,cross_ff_high_rc,events,70,1.98) tclsh benches/events.tcl
+	$(call CORNER_RUN,ss_cold,cross_function,0,1.62) tclsh benches/function.tcl
+	$(call CORNER_RUN,ss_cold,cross_events,0,1.62) tclsh benches/events.tcl
+	$(call CORNER_RUN,cross_ff_hot_low,function,70,1.62) tclsh benches/function.tcl
+	$(call CORNER_RUN,cross_ff_hot_low,events,70,1.62) tclsh benches/events.tcl
+	$(call CORNER_RUN,cross_ss_low_rc,function,0,1.62) tclsh benches/function.tcl
+	$(call CORNER_RUN,cross_ss_low_rc,events,0,1.62) tclsh benches/events.tcl
+	$(call CORNER_RUN,cross_ff_high_rc,function,70,1.98) tclsh benches/function.tcl
+	$(call CORNER_RUN,cross_ff_high_rc,events,70,1.98) tclsh benches/events.tcl
