@@ -9,21 +9,19 @@ package require brw_bench 1.0
 # Codes
 # ----------------------------------------------------------------------------
 
-# Code 0 sweeps 1.7 to 1.0 V, and every later code from 50 mV above to
-# 30 mV below the trip of the code before, which holds a step of either
-# sign. n0 is smooth over a 4 mV step, so the interpolated trip is good to
-# a tenth of a mV.
+# Each code's DC trip is the fold of the armed macro, clear low, where the
+# first stage's feedback takes n0 down. Code 0 sweeps 1.7 to 1.0 V, and every
+# later code from 50 mV above to 30 mV below the trip of the code before,
+# which holds a step of either sign.
 set trips {}
-set fallbacks 0
 for {set code 0} {$code < 32} {incr code} {
     if {$code == 0} {
-        set trip [::brw::bench::dcTrip 0 1.7 1.0 fallback]
+        set trip [::brw::bench::dcTrip 0 1.7 1.0]
     } else {
         set previous [lindex $trips end]
-        set trip [::brw::bench::dcTrip $code [format %.4f [expr {$previous + 0.05}]] [format %.4f [expr {$previous - 0.03}]] fallback]
+        set trip [::brw::bench::dcTrip $code [format %.4f [expr {$previous + 0.05}]] [format %.4f [expr {$previous - 0.03}]]]
     }
     lappend trips $trip
-    incr fallbacks $fallback
 }
 
 set steps {}
@@ -31,7 +29,6 @@ foreach lower [lrange $trips 0 end-1] upper [lrange $trips 1 end] {
     lappend steps [expr {($upper - $lower) * 1e3}]
 }
 puts "trips (V): [join [lmap trip $trips {format %.4f $trip}] { }]"
-puts "codes whose first operating point fell back and agreed on a second sweep: $fallbacks"
 ::brw::bench::figure step_max_mv [format %.2f [tcl::mathfunc::max {*}$steps]]
 ::brw::bench::figure step_min_mv [format %.2f [tcl::mathfunc::min {*}$steps]]
 ::brw::bench::figure code0_trip_v [format %.4f [lindex $trips 0]]

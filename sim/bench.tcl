@@ -28,7 +28,9 @@ namespace eval ::brw::bench {
     variable rampStep   200e-6
     variable stepWait   3e-3
     variable tolerance  0.001
+    variable approach   {10e-6 1e-6}
     variable dcStep     4e-3
+    variable dcFine     0.25e-3
 
     # The step probe's window starts at the dip of the specification. A far
     # deeper step sets the flag later at the slow cold corner, because the
@@ -71,6 +73,33 @@ proc ::brw::bench::figure {name value} {
 # A PWL source text from a list of time and level pairs.
 proc ::brw::bench::pwl {points} {
     return "pwl([join $points { }])"
+}
+
+# The same pairs with breakpoints 10 us and 1 us before every edge that ends
+# a level held longer than that. Gear integration that jumps from a long
+# step onto a fast edge can land the first stage on its other state, and
+# the breakpoints bring the step down first.
+proc ::brw::bench::approached {points} {
+    variable approach
+    set times  [lmap {time level} $points {set time}]
+    set levels [lmap {time level} $points {set level}]
+    set result {}
+    set count [llength $times]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $times $index]
+        set level [lindex $levels $index]
+        if {$index > 0 && $index + 1 < $count && [lindex $levels $index+1] != $level
+                && [lindex $levels $index-1] == $level} {
+            foreach lead $approach {
+                set at [expr {$time - $lead}]
+                if {$at > [lindex $times $index-1] + 1e-12} {
+                    lappend result [format %.12g $at] $level
+                }
+            }
+        }
+        lappend result $time $level
+    }
+    return $result
 }
 
 # The macro under test: its transistors, or the Verilog-A model with a
@@ -123,21 +152,21 @@ proc ::brw::bench::deck {path title rail clear code {saves {v(flag)}}} {
     set lines [list "* $title" {*}$loads \
         "" \
         "* supply, clear and trim" \
-        "vsupply supply 0 [pwl $rail]" \
+        "vsupply supply 0 [pwl [approached $rail]]" \
         "rsupply supply vdd $railOhms" \
-        "vclear clearsource 0 [pwl $clear]" \
+        "vclear clearsource 0 [pwl [approached $clear]]" \
         "rclear clearsource clear $clearOhms"]
     for {set bit 0} {$bit < 5} {incr bit} {
         set points {}
         foreach {time level} $rail {
             lappend points $time [expr {(($code >> $bit) & 1) * $level}]
         }
-        lappend lines "vtrim$bit trimsource$bit 0 [pwl $points]" \
+        lappend lines "vtrim$bit trimsource$bit 0 [pwl [approached $points]]" \
             "rtrim$bit trimsource$bit trim$bit $trimOhms"
     }
     lappend lines "" \
         "* macro and flag load" \
-        "vlogic logic 0 [pwl $rail]" \
+        "vlogic logic 0 [pwl [approached $rail]]" \
         {*}$instance \
         ".save [join $saves { }]" \
         ".end"
@@ -221,12 +250,20 @@ proc ::brw::bench::closeTester {channel} {
     close $channel
 }
 
-# The production search at 27 C, whatever the corner's temperature.
-proc ::brw::bench::trimCode {} {
+# The production search at 27 C, whatever the corner's temperature. Where
+# rereads is above zero, the found code and the one below are then read
+# that many more times each, in turn, on the same part; the result gains
+# their reads under the key reads.
+proc ::brw::bench::trimCode {{rereads 0}} {
     variable trimTemp
     set tester [openTester trim $trimTemp]
     try {
         set result [::brw::trim::searchDict $tester]
+        if {$rereads > 0} {
+            set code [dict get $result code]
+            set codes [lrepeat $rereads $code [expr {$code - 1}]]
+            dict set result reads [::brw::trim::reads $tester $codes]
+        }
     } on error {message options} {
         # A tester that stopped on an error exits non-zero, and that close
         # must not hide the error.
@@ -343,40 +380,46 @@ proc ::brw::bench::stringRatios {} {
     return $ratios
 }
 
-# Nodesets of the armed core inside the macro, as node and level pairs: its
-# tap string on its ratios of vlatch. Every node starts from its share of the
-# rail, so that each sweep opens on or next to its solution.
+# Nodesets of the armed core inside the macro, as node and level pairs. The
+# leaves' own nets are given under the schematic's name (xshifter.b2) and
+# the extraction's (xshifter_b2), so the same deck serves both; ngspice
+# warns of and skips the name that the netlist lacks. Every node starts from
+# its share of the rail, so that each sweep opens on or next to the armed
+# solution.
 proc ::brw::bench::armedNodes {high} {
-    set armed [list vlatch $high vshift $high n0 $high trip 0 b4 [expr {0.95 * $high}] \
-        xshifter_b1 0 xshifter_b2 [expr {0.75 * $high}] xshifter_b3 0 \
-        xrestorer_mid $high xrestorer_tripb $high xrestorer_x1 0 flag 0]
-    foreach {tap unit} {t3 15 t4 17 t5 19} {
+    set armed [list vlatch $high vshift $high n0 $high trip 0 b1 0 b4 [expr {0.95 * $high}] \
+        clearb $high flag 0]
+    foreach {tap unit} {t3 15 t4 17 t5 19 s8 8} {
         lappend armed $tap [expr {$unit * $high / 20.0}]
     }
-    foreach unit {1 2 3 4 5 6 7 8 9 10 11 12 13 14 16 18} {
-        lappend armed xlatch_s$unit [expr {$unit * $high / 20.0}]
+    set inner [list xinput/nc [expr {0.2 * $high}] xinput/y 0 \
+        xshifter/b2 [expr {0.75 * $high}] xshifter/b3 0 \
+        xrestorer/mid $high xrestorer/tripb $high xrestorer/x1 0]
+    foreach unit {1 2 3 4 5 6 7 9 10 11 12 13 14 16 18} {
+        lappend inner xlatch/s$unit [expr {$unit * $high / 20.0}]
+    }
+    foreach {path level} $inner {
+        lappend armed [string map {/ .} $path] $level [string map {/ _} $path] $level
     }
     return $armed
 }
 
-# The rail falls from high to low. The trip is where n0 falls through half
-# of vlatch, which is the rail while clear holds the latch armed. n0 moves
-# smoothly there, while just past it the chain flips within one step and
-# Newton can settle on a false solution with bias off its ratio.
-proc ::brw::bench::sweep {code high low} {
+# A deck of the armed macro in DC with clear low, so that the first stage's
+# feedback is live, as in use, opened at the rail high with the given
+# control lines. The flag load runs from its own logic rail, so the supply
+# current is the macro's alone.
+proc ::brw::bench::armedDeck {name code high control} {
     variable root
-    variable dcStep
     set folder [folder]
-    set ratios [stringRatios]
-    set lines [list "* divider code $code" \
+    set lines [list "* armed macro in DC, code $code" \
         ".include [setting header]" \
         ".include [setting netlist]" \
         ".include $root/spice/bootrailwatch.spice" \
         "" \
-        "* fixture: clear and each set trim bit reach the swept rail through 1 kohm" \
+        "* fixture: clear held low, each set trim bit on the swept rail through 1 kohm" \
         "vsupply supply 0 dc $high" \
         "rsupply supply vdd 1" \
-        "rclear supply clear 1k"]
+        "rclear clear 0 1k"]
     for {set bit 0} {$bit < 5} {incr bit} {
         if {($code >> $bit) & 1} {
             lappend lines "rtrim$bit supply trim$bit 1k"
@@ -386,52 +429,156 @@ proc ::brw::bench::sweep {code high low} {
     }
     lappend lines \
         "xmacro vdd 0 trim4 trim3 trim2 trim1 trim0 clear flag bootrailwatch" \
-        "xload flag 0 0 vdd vdd flagload sky130_fd_sc_hd__inv_2" \
+        "vlogic logic 0 dc $high" \
+        "xload flag 0 0 logic logic flagload sky130_fd_sc_hd__inv_2" \
         "cload flag 0 20f" \
         "" \
         "* KLU takes each point in half the time of the default solver" \
         ".options klu" \
         ""
-    dict for {node ratio} $ratios {
-        set name [expr {$node eq "bias" ? "xmacro.bias" : "xmacro.xdivider.$node"}]
-        lappend lines [format ".nodeset v(%s)=%.6f" $name [expr {$ratio * $high}]]
+    dict for {node ratio} [stringRatios] {
+        set net [expr {$node eq "bias" ? "xmacro.bias" : "xmacro.xdivider.$node"}]
+        lappend lines [format ".nodeset v(%s)=%.6f" $net [expr {$ratio * $high}]]
     }
-    # the armed core, its tap string on its ratios of vlatch
     foreach {node level} [armedNodes $high] {
         lappend lines [format ".nodeset v(xmacro.xcore.%s)=%.6f" $node $level]
     }
-    lappend lines ".control" \
-        "dc vsupply $high $low -$dcStep" \
-        "let margin = v(n0) - v(vlatch) / 2" \
-        "let last = length(margin) - 1" \
-        "let above = margin\[0\]" \
-        "let below = margin\[last\]" \
-        "print above below" \
-        "meas dc crossing when margin=0 fall=1" \
-        ".endc" ".end"
-    set lines [string map [list "v(n0)" "v(xmacro.xcore.n0)" "v(vlatch)" "v(xmacro.xcore.vlatch)"] $lines]
-    set path $folder/code$code.spice
+    lappend lines ".control" "set wr_singlescale" {*}$control ".endc" ".end"
+    set path $folder/$name.spice
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-
-    set output [batch $path]
-    set fallback [string match "*Transient op*" $output]
-    if {[value $output above] <= 0} {
-        return [list high $fallback]
-    }
-    if {[value $output below] >= 0} {
-        return [list low $fallback]
-    }
-    return [list [value $output crossing] $fallback]
+    return [batch $path]
 }
 
-# A trip outside the window moves the window 100 mV its way, three times at
+# The vectors of one armed sweep, in the column order that readRows takes.
+proc ::brw::bench::sweepColumns {} {
+    return "-i(vsupply) v(xmacro.xcore.n0) v(xmacro.xcore.vlatch) v(xmacro.xcore.trip)"
+}
+
+# One falling DC sweep of the armed macro. Returns one row per point: rail,
+# supply current, n0, vlatch and trip.
+proc ::brw::bench::armedRows {name code high low step} {
+    set data [folder]/$name.dat
+    armedDeck $name $code $high [list \
+        "dc vsupply $high $low -$step" \
+        "wrdata $data [sweepColumns]"]
+    return [readRows $data 5]
+}
+
+# Rows of numbers from a wrdata file, each with the count of columns given;
+# anything else is an error.
+proc ::brw::bench::readRows {path columns} {
+    variable numberForm
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $columns} {
+            error "$path: unread line \"$line\""
+        }
+        foreach number $row {
+            if {![regexp $numberForm $number]} {
+                error "$path: unread line \"$line\""
+            }
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# A row is armed while trip is low and vlatch is up.
+proc ::brw::bench::armedRow {row} {
+    lassign $row rail current n0 vlatch trip
+    return [expr {$trip < 0.5 * $rail && $vlatch > 0.5 * $rail}]
+}
+
+# The index of the first latched row, or -1.
+proc ::brw::bench::firstLatched {rows} {
+    set index 0
+    foreach row $rows {
+        if {![armedRow $row]} {
+            return $index
+        }
+        incr index
+    }
+    return -1
+}
+
+# The fold of the armed macro: the rail below which no armed DC solution is
+# left, between high and low. A coarse sweep finds its first latched point,
+# then a fine sweep from the armed point above it finds the fold to within
+# the fine step. Where a sweep point fails to converge, ngspice solves it
+# afresh and can land on the latched solution far above the fold, so a fine
+# sweep that stays armed past the coarse sweep's latched point resumes the
+# coarse sweep from its own end. A fresh solution close above the fold can
+# land latched too, so a fine sweep that opens latched opens again twice as
+# many coarse steps higher, up to sixteen, and where every one does, the
+# fold is taken to the coarse step. Returns {fold rows}: the
+# middle of the fine step where the armed solution ends, and every armed
+# row seen; fold is high or low where the whole window is latched or armed.
+proc ::brw::bench::armedFold {name code high low coarse fine} {
+    set start $high
+    set rows {}
+    set retries 0
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set sweep [armedRows $name.$pass $code $start $low $coarse]
+        set latched [firstLatched $sweep]
+        if {$latched < 0} {
+            return [list low [concat $rows $sweep]]
+        }
+        if {$latched == 0 && $pass == 0} {
+            return [list high {}]
+        }
+        lappend rows {*}[lrange $sweep 0 $latched-1]
+        set below [lindex $sweep $latched 0]
+
+        # fine sweep from the last armed coarse point, or higher
+        foreach back {1 2 4 8 16} {
+            set index [expr {[llength $rows] - $back}]
+            if {$index < 0} {
+                return [list high $rows]
+            }
+            set above [lindex $rows $index 0]
+            set fineRows [armedRows $name.${pass}fine$back $code $above \
+                [format %.6f [expr {$below - $fine}]] $fine]
+            if {[firstLatched $fineRows] != 0} {
+                break
+            }
+        }
+        set fineLatched [firstLatched $fineRows]
+        if {$fineLatched == 0} {
+            set last [lindex $rows end 0]
+            puts "code $code: every fine sweep above $below V opened latched, so the fold is taken to the coarse step"
+            return [list [expr {($last + $below) / 2.0}] $rows]
+        }
+        set rows [concat [lrange $rows 0 $index-1] [lrange $fineRows 0 [expr {$fineLatched < 0 ? "end" : $fineLatched - 1}]]]
+        if {$fineLatched > 0} {
+            set last [lindex $fineRows $fineLatched-1 0]
+            set first [lindex $fineRows $fineLatched 0]
+            return [list [expr {($last + $first) / 2.0}] $rows]
+        }
+        set start [format %.6f [lindex $rows end 0]]
+        if {$start <= $low} {
+            return [list low $rows]
+        }
+    }
+    error "code $code: eight sweeps dropped onto the latched solution between $high V and $low V and each was armed again"
+}
+
+# A fold outside the window moves the window 100 mV its way, three times at
 # most, so that a large or negative step is measured and not lost.
-proc ::brw::bench::windowed {code high low} {
+proc ::brw::bench::dcTrip {code high low} {
+    variable dcStep
+    variable dcFine
     for {set try 0} {$try < 4} {incr try} {
-        lassign [sweep $code $high $low] crossing fallback
-        switch -exact -- $crossing {
+        lassign [armedFold code$code.$try $code $high $low $dcStep $dcFine] fold
+        switch -exact -- $fold {
             high {
                 set high [format %.4f [expr {$high + 0.1}]]
             }
@@ -439,33 +586,11 @@ proc ::brw::bench::windowed {code high low} {
                 set low [format %.4f [expr {$low - 0.1}]]
             }
             default {
-                return [list $crossing $fallback $high]
+                return $fold
             }
         }
     }
     error "code $code did not trip between $low V and $high V"
-}
-
-# A sweep whose first point fell back to ngspice's transient operating
-# point is run again from 8 mV higher. The nodesets seed that transient, so
-# both give the same trip when the fallback settled; a difference of more
-# than 0.2 mV stops the bench. The variable named by fellBack is set to 1
-# where that happened.
-proc ::brw::bench::dcTrip {code high low {fellBack {}}} {
-    if {$fellBack ne {}} {
-        upvar 1 $fellBack fallen
-        set fallen 0
-    }
-    lassign [windowed $code $high $low] first fallback high
-    if {!$fallback} {
-        return $first
-    }
-    lassign [windowed $code [format %.4f [expr {$high + 0.008}]] $low] second
-    if {abs($second - $first) > 0.2e-3} {
-        error "code $code fell back to a transient operating point and its two sweeps disagree: $first V and $second V"
-    }
-    set fallen 1
-    return $first
 }
 
 # ----------------------------------------------------------------------------

@@ -16,11 +16,17 @@ lassign $argv deck logFile
 set log [open $logFile a]
 
 # source timing, seconds
-set ramp    100e-6
-set move    1e-6
-set edge    1e-9
-set guard   10e-6
-set longest 1.0
+set ramp     100e-6
+set move     1e-6
+set edge     100e-9
+set guard    10e-6
+set approach {10e-6 1e-6}
+set longest  1.0
+
+# Code and clear edges take 100 ns, not 1 ns. After a pause and an alter, a
+# 1 ns fall of clear landed the first stage on its latched state within
+# that one step at fs, with n0 at the rail and nothing to pull it down; a
+# 100 ns edge reads the same part correctly.
 
 # The transient runs far beyond any session and is paused at each read.
 set finalTime 1000
@@ -171,13 +177,23 @@ proc setCode {value} {
     set code $value
 }
 
+# The clear's falling edge comes after a quiet stretch of long steps, and
+# gear integration that jumps from such a step to the 1 ns edge can land the
+# first stage on its other state. Breakpoints 10 us and 1 us before the edge
+# bring the step down first.
 proc pulseClear {width} {
     global rail now edge
+    set fall [expr {$now + $edge + $width}]
     addPoint clear $now 0
     addPoint clear [expr {$now + $edge}] $rail
-    addPoint clear [expr {$now + $edge + $width}] $rail
-    addPoint clear [expr {$now + 2 * $edge + $width}] 0
-    set now [expr {$now + 2 * $edge + $width}]
+    foreach lead $::approach {
+        if {$lead < $width} {
+            addPoint clear [expr {$fall - $lead}] $rail
+        }
+    }
+    addPoint clear $fall $rail
+    addPoint clear [expr {$fall + $edge}] 0
+    set now [expr {$fall + $edge}]
 }
 
 # ----------------------------------------------------------------------------

@@ -26,6 +26,22 @@ proc readCase {name} {
 }
 
 # ----------------------------------------------------------------------------
+# Source points
+# ----------------------------------------------------------------------------
+
+test bench-approached-known-answer {A held level gains breakpoints 10 us and 1 us before its edge} -body {
+    ::brw::bench::approached {0 0 100e-6 1.8 5.1e-3 1.8 5.101e-3 0}
+} -result {0 0 100e-6 1.8 0.00509 1.8 0.005099 1.8 5.1e-3 1.8 5.101e-3 0}
+
+test bench-approached-short-hold {A level held 5 us gains only the breakpoint that fits} -body {
+    ::brw::bench::approached {0 0 1e-9 1.45 5e-6 1.45 5.001e-6 0}
+} -result {0 0 1e-9 1.45 4e-06 1.45 5e-6 1.45 5.001e-6 0}
+
+test bench-approached-ramp {A ramp with no held level before it is left as it is} -body {
+    ::brw::bench::approached {0 0 100e-6 1.8}
+} -result {0 0 100e-6 1.8}
+
+# ----------------------------------------------------------------------------
 # Log values
 # ----------------------------------------------------------------------------
 

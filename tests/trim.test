@@ -89,16 +89,16 @@ test search-probe-order {Rail first, end codes next, then the bisection} -body {
     list $code [lindex $lines 0] [lsearch -all -inline -glob $lines {code *}]
 } -result {6 {rail 1.45} {{code 0} {code 31} {code 15} {code 7} {code 3} {code 5} {code 6} {code 6} {code 5}}}
 
-test search-probe-words {Each probe sets the code, clears for 5 ms and reads after 5 ms} -body {
+test search-probe-words {A 300 ms clear, then each probe sets the code, clears for 5 ms and reads after 5 ms} -body {
     lassign [sentLines probe_order search] code lines
     lrange $lines 0 6
-} -result {{rail 1.45} {code 0} {clear 5e-3} {flag 5e-3} {code 31} {clear 5e-3} {flag 5e-3}}
+} -result {{rail 1.45} {clear 0.3} {code 0} {clear 5e-3} {flag 5e-3} {code 31} {clear 5e-3}}
 
 test search-clear-and-wait {The clear width and the wait given are sent} -body {
-    lassign [sentLines probe_order search -clear 2e-3 -wait 0.5e-3] code lines
+    lassign [sentLines probe_order search -settle 0.1 -clear 2e-3 -wait 0.5e-3] code lines
     list $code [lsort -unique [lsearch -all -inline -glob $lines {clear *}]] \
         [lsort -unique [lsearch -all -inline -glob $lines {flag *}]]
-} -result {6 {{clear 2e-3}} {{flag 0.5e-3}}}
+} -result {6 {{clear 0.1} {clear 2e-3}} {{flag 0.5e-3}}}
 
 test search-held-rail {The rail given is held through the search} -body {
     lassign [sentLines probe_order search -rail 1.5] code lines
@@ -109,13 +109,21 @@ test search-clear-zero {A clear of no width is refused before any command} -body
     sentLines probe_order search -clear 0
 } -returnCodes error -result {-clear must be a time in seconds above zero}
 
+test search-settle-zero {A first clear of no width is refused before any command} -body {
+    sentLines probe_order search -settle 0
+} -returnCodes error -result {-settle must be a time in seconds above zero}
+
+test search-settle-refused {A tester that refuses the first clear stops the search} -body {
+    runSearch settle_refused
+} -returnCodes error -result {tester replied "error bad clear" to "clear 0.3", expected "ok"}
+
 test search-wait-word {A wait that is not a number is refused} -body {
     sentLines probe_order search -wait soon
 } -returnCodes error -result {-wait must be a time in seconds above zero}
 
 test search-unknown-option {An option of the bisection is refused by the search} -body {
     sentLines probe_order search -tolerance 0.001
-} -returnCodes error -result {unknown option "-tolerance", must be -rail, -clear, -wait}
+} -returnCodes error -result {unknown option "-tolerance", must be -rail, -settle, -clear, -wait}
 
 test search-option-no-value {An option without a value is refused} -body {
     sentLines probe_order search -clear
@@ -168,6 +176,40 @@ test search-no-code-sets {Code 31 reading clear is an error} -body {
 test search-every-code-sets {Code 0 reading set is an error} -body {
     runSearch every_code_sets
 } -returnCodes error -result {every code sets the flag}
+
+# ----------------------------------------------------------------------------
+# Repeated reads
+# ----------------------------------------------------------------------------
+
+proc runReads {caseName codes args} {
+    set chan [startTester $caseName]
+    try {
+        return [::brw::trim::reads $chan $codes {*}$args]
+    } finally {
+        stopTester $chan
+    }
+}
+
+test reads-known-answer {Codes 14 and 13 read set and clear in turn} -body {
+    runReads known_answer {14 13 14 13 14 13}
+} -result {1 0 1 0 1 0}
+
+test reads-follow-history {A code whose reads change is read as the tester gives it} -body {
+    runReads tie_lower_code {13 14 13 14}
+} -result {0 1 1 1}
+
+test reads-probe-words {Each read sets the code, clears for 5 ms and reads after 5 ms at the held rail} -body {
+    lassign [sentLines known_answer reads {14 13}] flags lines
+    list $flags $lines
+} -result {{1 0} {{rail 1.45} {code 14} {clear 5e-3} {flag 5e-3} {code 13} {clear 5e-3} {flag 5e-3}}}
+
+test reads-bad-code {A code outside 0..31 is refused before any command} -body {
+    runReads known_answer {14 32}
+} -returnCodes error -result {trim code "32" is not in 0..31}
+
+test reads-garbled-flag {A garbled read stops the reads} -body {
+    runReads flag_value_word {14 13 14 13}
+} -returnCodes error -result {tester replied "flag maybe" to "flag 5e-3", expected "flag 0" or "flag 1"}
 
 # ----------------------------------------------------------------------------
 # Bisection

@@ -5,15 +5,20 @@
 package require Tcl 8.6
 package provide brw_trim 1.0
 
-# search returns the code, searchDict returns {code C tie 0|1 probes N}.
+# search returns the code, searchDict returns {code C tie 0|1 probes N},
+# reads returns one flag read for each code given.
 namespace eval ::brw::trim {
-    namespace export search searchDict bisect
+    namespace export search searchDict reads bisect
 
-    # Probe settings. The clear width and the wait before the read, in
-    # seconds, are the datasheet's trim-flow figures.
+    # Probe settings. The first clear's width, each probe's clear width and
+    # the wait before the read, in seconds, are the datasheet's trim-flow
+    # figures. The divider's ratio relaxes from its capacitors' to its
+    # string's over hundreds of milliseconds after power-up at the slow-p
+    # corners, so the search opens with one long clear at the held rail.
     variable defaults {
         -rail      1.45
         -arm       1.8
+        -settle    0.3
         -clear     5e-3
         -wait      5e-3
         -tolerance 0.002
@@ -62,7 +67,9 @@ proc ::brw::trim::Clear {chan} {
     Expect $chan "clear [dict get $active -clear]" ok
 }
 
-# The rail is held and the code changes.
+# The rail is held and the code changes. The clear resets the first stage
+# with n0 high, so a probe starts the same whether the probe before it
+# latched the part or not.
 proc ::brw::trim::Probe {chan code} {
     Expect $chan "code $code" ok
     Clear $chan
@@ -92,7 +99,7 @@ proc ::brw::trim::Options {names given} {
         }
         dict set options $name $value
     }
-    foreach name {-clear -wait} {
+    foreach name {-settle -clear -wait} {
         if {[dict exists $options $name] && !([string is double -strict [dict get $options $name]]
                 && [dict get $options $name] > 0)} {
             error "$name must be a time in seconds above zero"
@@ -111,8 +118,9 @@ proc ::brw::trim::search {chan args} {
 
 proc ::brw::trim::searchDict {chan args} {
     variable active
-    set active [Options {-rail -clear -wait} $args]
+    set active [Options {-rail -settle -clear -wait} $args]
     Expect $chan "rail [dict get $active -rail]" ok
+    Expect $chan "clear [dict get $active -settle]" ok
 
     # end codes
     if {[Probe $chan 0]} {
@@ -146,6 +154,24 @@ proc ::brw::trim::searchDict {chan args} {
     set tie [expr {!$upper || $lower}]
 
     return [dict create code $high tie $tie probes $probes]
+}
+
+# ----------------------------------------------------------------------------
+# Repeated reads
+# ----------------------------------------------------------------------------
+
+# Each code of the list is probed in turn at the held rail, as the search
+# probes it, and the reads are returned in the same order.
+proc ::brw::trim::reads {chan codes args} {
+    variable active
+    set active [Options {-rail -clear -wait} $args]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "trim code \"$code\" is not in 0..31"
+        }
+    }
+    Expect $chan "rail [dict get $active -rail]" ok
+    return [lmap code $codes {Probe $chan $code}]
 }
 
 # ----------------------------------------------------------------------------

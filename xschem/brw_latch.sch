@@ -32,6 +32,9 @@ C {lab_pin.sym} 20 40 0 1 {name=p24 sig_type=std_logic lab=t4}
 C {iopin.sym} -40 80 0 0 {name=p25 lab=t5}
 N -40 80 20 80 {lab=t5}
 C {lab_pin.sym} 20 80 0 1 {name=p27 sig_type=std_logic lab=t5}
+C {opin.sym} -40 120 0 0 {name=p900 lab=s8}
+N -40 120 20 120 {lab=s8}
+C {lab_pin.sym} 20 120 0 1 {name=p901 sig_type=std_logic lab=s8}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=MPL
 W=10
 L=0.15
@@ -450,7 +453,8 @@ N 3380 1080 3380 1060 {lab=vlatch}
 C {lab_pin.sym} 3380 1060 0 1 {name=p331 sig_type=std_logic lab=vlatch}
 N 3380 1140 3380 1180 {lab=vss}
 C {lab_pin.sym} 3380 1180 0 1 {name=p333 sig_type=std_logic lab=vss}
-T {MU0..MU19 W=20 L=0.35: twenty equal units. Taps t3 to t5 supply the
+T {s8, eight units up, biases the input stage's cascode at 0.4 of vlatch.
+MU0..MU19 W=20 L=0.35: twenty equal units. Taps t3 to t5 supply the
 shifting inverters only, so their load does not move the trip.
 lvt at its minimum L gives 2.5 nA at tt.
 Taps t3, t4, t5 at units 15, 17, 19 from vss.} 240 280 0 0 0.2 0.2 {}

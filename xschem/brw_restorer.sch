@@ -26,6 +26,9 @@ C {lab_pin.sym} 20 -40 0 1 {name=p21 sig_type=std_logic lab=trip}
 C {opin.sym} -40 0 0 0 {name=p22 lab=flag}
 N -40 0 20 0 {lab=flag}
 C {lab_pin.sym} 20 0 0 1 {name=p24 sig_type=std_logic lab=flag}
+C {opin.sym} -40 40 0 0 {name=p900 lab=clearb}
+N -40 40 20 40 {lab=clearb}
+C {lab_pin.sym} 20 40 0 1 {name=p901 sig_type=std_logic lab=clearb}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -380 0 0 {name=MP1
 W=1.5
 L=0.5
@@ -185,3 +188,35 @@ N 1760 -160 1760 -180 {lab=vdd}
 C {lab_pin.sym} 1760 -180 0 1 {name=p117 sig_type=std_logic lab=vdd}
 N 1760 -100 1760 -60 {lab=vss}
 C {lab_pin.sym} 1760 -60 0 1 {name=p119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MPI
+W=0.42
+L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1080 600 1040 600 {lab=clear}
+C {lab_pin.sym} 1040 600 0 0 {name=l911 sig_type=std_logic lab=clear}
+N 1120 570 1120 540 {lab=vdd}
+C {lab_pin.sym} 1120 540 0 1 {name=l912 sig_type=std_logic lab=vdd}
+N 1120 630 1120 660 {lab=clearb}
+C {lab_pin.sym} 1120 660 0 1 {name=l913 sig_type=std_logic lab=clearb}
+N 1120 600 1230 600 {lab=vdd}
+C {lab_pin.sym} 1230 600 0 1 {name=l914 sig_type=std_logic lab=vdd}
+T {MPI, MNI W=0.42 L=0.5: clearb for the input stage, from vdd so it holds
+through a trip. Leakage only between clears.} 1330 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 850 0 0 {name=MNI
+W=0.42
+L=0.5
+nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1080 850 1040 850 {lab=clear}
+C {lab_pin.sym} 1040 850 0 0 {name=l915 sig_type=std_logic lab=clear}
+N 1120 820 1120 790 {lab=clearb}
+C {lab_pin.sym} 1120 790 0 1 {name=l916 sig_type=std_logic lab=clearb}
+N 1120 880 1120 910 {lab=vss}
+C {lab_pin.sym} 1120 910 0 1 {name=l917 sig_type=std_logic lab=vss}
+N 1120 850 1230 850 {lab=vss}
+C {lab_pin.sym} 1230 850 0 1 {name=l918 sig_type=std_logic lab=vss}
