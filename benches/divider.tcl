@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# divider.tcl  DC trip of each trim code, largest and smallest step
+# divider.tcl  falling trip of each trim code, largest and smallest step
 # ----------------------------------------------------------------------------
 
 lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
@@ -9,17 +9,18 @@ package require brw_bench 1.0
 # Codes
 # ----------------------------------------------------------------------------
 
-# Each code's DC trip is the fold of the armed macro, clear low, where the
-# first stage's feedback takes n0 down. Code 0 sweeps 1.7 to 1.0 V, and every
+# Each code's trip is its slow falling trip from an armed part. Code 0 ramps
+# from 1.45 to 1.0 V, its window moving up where it trips higher, and every
 # later code from 50 mV above to 30 mV below the trip of the code before,
 # which holds a step of either sign.
 set trips {}
 for {set code 0} {$code < 32} {incr code} {
     if {$code == 0} {
-        set trip [::brw::bench::dcTrip 0 1.7 1.0]
+        set trip [::brw::bench::windowedTrip 0 1.45 1.0]
     } else {
         set previous [lindex $trips end]
-        set trip [::brw::bench::dcTrip $code [format %.4f [expr {$previous + 0.05}]] [format %.4f [expr {$previous - 0.03}]]]
+        set trip [::brw::bench::windowedTrip $code [format %.4f [expr {$previous + 0.05}]] \
+            [format %.4f [expr {$previous - 0.03}]]]
     }
     lappend trips $trip
 }

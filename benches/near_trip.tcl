@@ -10,8 +10,8 @@ set slow [::brw::bench::slowTrip $code]
 ::brw::bench::figure slow_trip_v [format %.4f $slow]
 
 # window above the slow trip, V
-set far    0.200
-set near   0.050
+set far     0.200
+set near    0.050
 set closest 0.001
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,13 @@ switch -exact -- $fold {
     }
 }
 set rows [concat $rows $foldRows]
+
+# A fold far above the slow trip is a sweep that lost the armed solution,
+# since a slow ramp stays armed down to the trip, and its window would miss
+# the points that matter.
+if {$fold - $slow > 0.020} {
+    error "the DC sweep lost the armed solution [format %.1f [expr {($fold - $slow) * 1e3}]] mV above the slow trip"
+}
 
 # ----------------------------------------------------------------------------
 # Current above the trip

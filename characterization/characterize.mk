@@ -4,12 +4,17 @@
 
 CHARACTERIZE := $(CORNERS)
 
-CHARACTERIZE_SOURCES := characterization/characterize.tcl sim/bench.tcl trim/trim.tcl sim/tester.tcl \
+CHARACTERIZE_SOURCES := characterization/characterize.tcl characterization/energy.tcl \
+                        characterization/common.tcl sim/bench.tcl trim/trim.tcl sim/tester.tcl \
                         spice/bootrailwatch.spice
 
-.PHONY: characterize
+.PHONY: characterize energy
 
 characterize: $(CHARACTERIZE:%=build/%/characterize/figures.txt)
+
+# The trip and clear energies alone, the part of characterize that the
+# 20 pJ budget of each event is held to.
+energy: $(CHARACTERIZE:%=build/%/energy/figures.txt)
 
 # Each corner prints its figures once it ends, so parallel runs do not
 # interleave. A failed run keeps its output in figures.part and leaves no
@@ -22,4 +27,14 @@ $(CHARACTERIZE:%=build/%/characterize/figures.txt): build/%/characterize/figures
 	    tclsh characterization/characterize.tcl > $(@:.txt=.part) 2>&1; \
 	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
 	    if [ $$status -ne 0 ]; then echo "$*: characterize failed, see $(@:.txt=.part)"; exit 1; fi; \
+	    mv $(@:.txt=.part) $@
+
+$(CHARACTERIZE:%=build/%/energy/figures.txt): build/%/energy/figures.txt: \
+        $(STANDALONE) build/%/header.spice $(CHARACTERIZE_SOURCES)
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(call CORNER_RUN,$*,energy,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
+	    tclsh characterization/energy.tcl > $(@:.txt=.part) 2>&1; \
+	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
+	    if [ $$status -ne 0 ]; then echo "$*: energy failed, see $(@:.txt=.part)"; exit 1; fi; \
 	    mv $(@:.txt=.part) $@

@@ -587,3 +587,141 @@ set before the step at ss_cold (standalone ``model`` bench), at 1.27 V and
 there was not looked into. Fix: the set-time runs clear for 20 ms and
 settle 5 ms, and read the speed at the trips of codes 4 and 27 rather than
 the end codes.
+
+30. Parking of the first stage near the trip
+============================================
+
+A rail held a few millivolts above the trip parked ``n0`` part-way down,
+where the first inverter conducted through from ``vshift``: 633 nA at
+1.455 V and 1.26 uA at 1.4528 V at tt, code 11 (standalone DC sweep of the
+macro with clear held, schematic core of the last revision). The stage
+itself spans 80 % to 20 % of ``vlatch`` within 5.9 mV of ``sense``
+(stage-alone sweep at tt, 1.455 V), about 19 mV of rail. A positive
+feedback can fold that span only with a hysteresis at least as wide, and
+the trip budget allows 10 mV, so the stage's gain had to rise first. A
+cascode (MC, W=4 L=1, gate on the latch tap ``s8``) holds the input nfet's
+drain near 0.25 V and brings the span down to 0.37 to 0.6 mV of ``sense``
+at the five corners (stage-alone sweeps with the cascode gate at 0.4 of
+the rail).
+
+The attempts at the decision are given in the following table, each the
+lowest share of ``vlatch`` at which ``n0`` still rests and the supply
+current there, at tt, code 11 or 12, on 0.1 mV DC steps (standalone DC
+sweeps with clear low, prototype netlists not kept).
+
+=======  ===========================================================  ============  ================
+Attempt  Change                                                       Lowest n0     Current there
+=======  ===========================================================  ============  ================
+1        cascode, feedback nfet MNF on ``b1``, first inverter as      0.65          197 nA
+         before
+2        as 1, first inverter's nfet W=0.42 L=20                      0.73          45 nA
+3        as 2 with a second L=20 device in series (gate on            0.79          13.1 nA
+         ``vshift``) and MNF W=2 L=0.5
+4        as 3, pull-down of the first inverter an off-state lvt       0.935         2.74 nA, none
+         pfet one hundred times MP1, precharge of ``n0`` during a                   above the base
+         clear
+=======  ===========================================================  ============  ================
+
+Attempts 1 to 3 fail the same way: ``b1`` moves only where the pull-up's
+current approaches the pull-down's, and an lvt pfet carries about 200
+times more at ff_hot than at sf for the same gate drive, so no one limiter
+put the switching point above 80 % of ``vlatch`` at every corner. In
+attempt 4 the pull-down MPB is the same kind of device as MP1, one hundred
+times wider, with gate, source and well on ``b1``, so ``b1`` rises where
+``n0`` is n Ut ln 100, about 0.12 V, below ``vshift`` at every corner, and
+MNF then takes ``n0`` down. The first inverter therefore never carries
+more than MPB's leakage while ``n0`` moves. The plan asked for a limiter
+in strong inversion because a subthreshold one would slow the chain at
+ss_cold; MPB sits only in the pull-down, which re-arms, while the trip
+direction rises through MP1 in strong inversion, and the 1.25 V dip now
+sets the flag in 0.46 ms at ss_cold against 1.90 ms before
+(``signoff sim`` equivalent standalone ``events`` run on the schematic
+core). A strong feedback would hold ``n0`` low through a clear, so a clear
+precharges ``n0`` to ``vlatch`` (MPP), opens the feedback (MNE) and clears
+``b1`` (MNR), and the stage decides again, falling, when it ends.
+
+31. DC sweeps of the armed macro
+================================
+
+With clear low the macro is bistable, and ngspice's DC sweeps and fresh
+operating points land on the latched solution well above the fold: at tt,
+code 0, a 2 mV sweep from 1.7 V changed state eleven times between 1.442
+and 1.30 V, against a slow falling trip of 1.280 V, and the same happened
+with steps of 0.5 and 1 mV, with ``itl2`` 20,000, ``abstol`` 1e-14,
+``reltol`` 1e-4, without the feedback device, and with the old circuit
+(standalone sweeps). Where a sweep point fails to converge, ngspice solves
+it afresh, and the fresh solution lands latched. The ``divider`` and
+``near_trip`` benches therefore find the fold with restarts: a coarse
+sweep to its first latched point, then a fine sweep from the armed point
+above it, which resumes the coarse sweep where it stays armed past that
+point and opens higher where it opens latched. At fs a fresh solution
+within 3 mV above the fold still opened latched at every try, and the fold
+is taken to the 0.2 mV coarse step there (``near_trip`` at fs).
+
+Even so, at fs codes 30 and 31 both the coarse and the fine sweep lost the
+armed solution at 1.513 and 1.566 V, 45 and 87 mV above their slow falling
+trips of 1.468 and 1.479 V, which gave ``trim_step`` 52.6 mV (``divider``
+bench with DC folds on the schematic core), while the part held at 1.49 V
+and at 1.52 V for 2 s stayed armed, with ``n0`` at 0.97 of the rail
+(standalone transients). The ``divider`` bench therefore takes each code's
+slow falling trip, the trip as the plan defines it, read on a ramp of
+1 mV/ms from an armed part: fs steps 10.3 to 14.3 mV. The ``near_trip``
+bench keeps its DC sweep at the trimmed code, where it holds at every
+corner, and stops with an error if it loses the armed solution more than
+20 mV above the slow trip.
+
+32. Trim reads with the tester's 1 ns edges
+===========================================
+
+At fs the trim found code 15, whose slow falling trip is 1.309 V, because
+code 15 read set right after code 31; read again later it read clear
+(standalone ``trim`` run on the schematic core). A single transient with
+the same probes read it clear every time. In the tester, which pauses the
+transient and alters its sources at each read, the 1 ns fall of ``clear``
+landed the first stage on its latched state within that one step, with
+``n0`` at the rail and nothing to pull it down. Breakpoints 10 us and 1 us
+before the edge did not help, a 10 us largest step did, and so did edges
+of 100 ns or 1 us with the usual 50 us step. Fix: the tester's code and
+clear edges take 100 ns, and every deck that the bench library writes has
+breakpoints 10 us and 1 us before each edge that ends a held level.
+
+33. Trim reads and the divider's settling after power-up
+========================================================
+
+After a power-up the divider's ratio moves from its capacitors' to its
+string's over hundreds of milliseconds at the corners whose pfets are slow:
+``sense`` at code 14 and 1.45 V rises by 3.3 mV from 5 ms to 500 ms at ss
+and 27 C, and by 4.5 mV over 2 s at sf, while it settles within 5 ms at fs
+and 50 ms at tt (standalone transients on the schematic core). A search that
+starts right after power-up therefore reads a code near the trip clear
+early and set later: at ss, 27 C, code 14 read clear during the search and
+set on every one of the six reads after it, three disagreements (``trim``
+bench). Fix: the search opens with a 300 ms clear at the held rail, and
+the reads agree at every corner. A trip at code 31 before every probe, so
+that each probe starts from the same latched state, was tried as well
+and made it worse, because each change from code 31 leaves ``sense`` a
+little high for milliseconds: with the 300 ms clear and the mended tester
+it found code 1 at sf, whose slow trip is 1.437 V, and at ss, 27 C, code 15
+with three disagreements (``trim`` bench on a copy with that probe). With
+the precharge of entry 30 a probe already starts the same whether the one
+before it latched the part or not, so the probe keeps the specification's
+form: code, clear, wait and read. The divider itself is not changed in this
+revision; a slow falling trip measured soon after power-up still lies up
+to 20 mV below that of a settled part at ss_cold, which the next revision
+of the divider must take up.
+
+34. Charge on sense at a clear with the cascode
+===============================================
+
+The plan kept MM on ``trip`` and added an equal device on ``b1``, because a
+clear with the rail below the trip left ``n0`` low and ``trip`` rose alone
+when the clear ended. With the precharge of entry 30, ``n0`` is high
+through every clear and falls, if it falls, together with the trip that
+follows, so that state no longer occurs and a device on ``b1`` would only
+add a kick of its own when ``b1`` switches. With the cascode, ``n0``'s swing
+no longer reaches ``sense``; the input nfet's drain ``nc`` moves about
+0.26 V when a clear ends a trip, so MM shrinks to W=4 to match that charge
+against ``trip``'s full swing. The reads agree at every corner (entry 33),
+and a clear at 1.62 V after 1 s latched leaves the flag under 3 uV
+(``steps`` bench at ss_cold, sf and fs).
+

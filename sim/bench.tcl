@@ -26,11 +26,10 @@ namespace eval ::brw::bench {
     variable fallRate   1.0
     variable maxStep    50e-6
     variable rampStep   200e-6
+    variable rampSettle 0.3
     variable stepWait   3e-3
     variable tolerance  0.001
     variable approach   {10e-6 1e-6}
-    variable dcStep     4e-3
-    variable dcFine     0.25e-3
 
     # The step probe's window starts at the dip of the specification. A far
     # deeper step sets the flag later at the slow cold corner, because the
@@ -308,20 +307,24 @@ proc ::brw::bench::armed {rail {width {}}} {
 # Falling trip
 # ----------------------------------------------------------------------------
 
-# Slow falling trip: armed at the top of the window, the rail falls at
-# 1 mV/ms and the rail is read where the flag crosses half of it. The
-# transient pauses at the end of the clear to check that the part is armed,
-# then stops once the flag is well up.
+# Slow falling trip: armed at the top of the window and held there 300 ms,
+# the rail falls at 1 mV/ms and the rail is read where the flag crosses half
+# of it. The divider's ratio moves from its capacitors' to its string's over
+# hundreds of milliseconds after power-up at the slow-p corners, and the
+# hold makes each code's trip read the same settled part. The transient
+# pauses before the ramp to check that the part is armed, then stops once
+# the flag is well up.
 proc ::brw::bench::slowTrip {code {range {}}} {
     variable window
     variable fallRate
     variable rampStep
+    variable rampSettle
     if {$range eq {}} {
         set range $window
     }
     lassign $range floor top
     set start  [armed $top]
-    set begin  [dict get $start end]
+    set begin  [expr {[dict get $start end] + $rampSettle}]
     set finish [expr {$begin + ($top - $floor) / $fallRate}]
     set supply [list {*}[dict get $start supply] $begin $top $finish $floor]
     set control [list \
@@ -571,23 +574,19 @@ proc ::brw::bench::armedFold {name code high low coarse fine} {
     error "code $code: eight sweeps dropped onto the latched solution between $high V and $low V and each was armed again"
 }
 
-# A fold outside the window moves the window 100 mV its way, three times at
-# most, so that a large or negative step is measured and not lost.
-proc ::brw::bench::dcTrip {code high low} {
-    variable dcStep
-    variable dcFine
+# A slow trip outside the window moves the window 100 mV its way, three
+# times at most, so that a large or negative step is measured and not lost.
+proc ::brw::bench::windowedTrip {code high low} {
     for {set try 0} {$try < 4} {incr try} {
-        lassign [armedFold code$code.$try $code $high $low $dcStep $dcFine] fold
-        switch -exact -- $fold {
-            high {
-                set high [format %.4f [expr {$high + 0.1}]]
-            }
-            low {
-                set low [format %.4f [expr {$low - 0.1}]]
-            }
-            default {
-                return $fold
-            }
+        if {![catch {slowTrip $code [list $low $high]} trip]} {
+            return $trip
+        }
+        if {[string match "*above the window*" $trip]} {
+            set high [format %.4f [expr {$high + 0.1}]]
+        } elseif {[string match "*below the window*" $trip]} {
+            set low [format %.4f [expr {$low - 0.1}]]
+        } else {
+            error $trip $::errorInfo
         }
     }
     error "code $code did not trip between $low V and $high V"

@@ -28,8 +28,14 @@ set longest  1.0
 # that one step at fs, with n0 at the rail and nothing to pull it down; a
 # 100 ns edge reads the same part correctly.
 
-# The transient runs far beyond any session and is paused at each read.
+# The transient runs far beyond any session and is paused at each read. Its
+# steps reach 200 us in the quiet stretches, because every edge either
+# follows a read's hold point or, as the fall of a clear does, carries
+# breakpoints ahead of it. A trim with its rereads then takes 30 to 40 s
+# instead of over 50 s, with the same codes and reads at tt, ss_cold, sf
+# and fs.
 set finalTime 1000
+set largest   200e-6
 
 # ----------------------------------------------------------------------------
 # ngspice link
@@ -235,7 +241,7 @@ proc readFlag {wait} {
     if {$running} {
         spice resume
     } else {
-        spice [::brw::bench::tran $::finalTime]
+        spice [::brw::bench::tran $::finalTime $::largest]
         set running 1
     }
     spice "delete all"
