@@ -7,7 +7,7 @@ KIT       := $(PDK_ROOT)/sky130A
 STDCELLS  := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEMRC  := $(KIT)/libs.tech/xschem/xschemrc
 
-LEAVES    := brw_divider brw_input brw_shifter brw_latch brw_restorer
+LEAVES    := brw_divider brw_input brw_shifter brw_latch brw_restorer brw_poweron
 NETLISTS  := $(LEAVES:%=build/xschem/%.spice)
 CONFIG    := signoff/bootrailwatch.toml
 
@@ -137,7 +137,7 @@ pending:
 
 MAGICRC     := $(KIT)/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE  ?= python3
-CORE_LEAVES := brw_input brw_shifter brw_latch brw_restorer
+CORE_LEAVES := brw_input brw_shifter brw_latch brw_restorer brw_poweron
 CORE_GDS    := build/gds/brw_core.gds
 CORE_LVS    := build/lvs/brw_core.spice
 

@@ -97,3 +97,41 @@ D4    After an outage ``n0`` survives; the top MOS    breaks    As R1; MC5 is sm
 D5    A core bench with ideal ``sense`` and ``bias``  gap       Load and dummy side by side, ``bias`` a short    ``core_function`` with the divider's netlist           Built; ``core_function`` met at every corner; ``bias`` couples 2.93 fF to ``vlatch`` and 3.16 fF to ``trip``
       cannot see layout coupling onto ``bias``                  stub; the core bench takes the divider netlist
 ====  ==============================================  ========  ===============================================  ====================================================  ===============================================
+
+4. Third round: the circuit in use
+==================================
+
+The circuit with every row met was run as a product is used, and the plan
+of this revision was read once more by a reviewer with no part in it. The
+cases and what this revision does about them are given in the following
+table. The figures of the covering rows are those of the results page,
+``doc/results.rst``, which names its run; figures given here name their
+own run.
+
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================
+Case  Failing case                                    Severity  Fix                                              Covered by                                            Status
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================
+N1    A rail held 4.5 mV above the trip parks ``n0``  breaks    Cascode on the input nfet; feedback MNF from     ``near_trip_excess``; ``make energy``                 Fixed; ``n0`` rests no lower than 0.91 of
+      mid-rail and the macro draws 0.6 to 1.1 uA;     budgets   ``b1``; first inverter pulled down by a matched                                                        ``vlatch`` at any corner, and the trip costs
+      the trip costs 197 pJ at ss_cold                          off-state lvt pfet; precharge of ``n0`` during                                                         under 4 pJ (design notes, entry 30)
+                                                                a clear
+N2    A trim read at sf flips with the probes before  gap       Precharge of ``n0`` during each clear; MM        ``trim_reads_agree``; tcltest cases of ``reads``      Fixed; the reads agree at every corner
+      it                                                        matched to ``nc``; the search opens with a                                                              (entries 33 and 34)
+                                                                300 ms clear; tester edges of 100 ns
+N3    A 10 us loss of the rail comes back clear at    breaks    ``brw_poweron``: armed above a reset level,      ``outage_sets_flag`` with 1 us to 1 ms outages and    See the results page
+      ss_cold and sf                                            drives ``trip`` high on the next rise until      1 us to 10 ms ramps
+                                                                ``vlatch`` has followed
+N4    One part in ten at fs cannot be trimmed         breaks    Left to the next revision, which changes the     ``make population``                                   Open, ``trim_range_population`` in the pending
+                                                                divider                                                                                                list
+E1    Leakage alone exceeds an absolute near-trip     gap       The row holds the excess over the current        ``near_trip_excess``                                  As planned
+      limit at fs                                               200 mV above the trip
+E2    MM moved to ``b1`` would break the latched      breaks    MM kept on ``trip``; the precharge removes the   ``trim_reads_agree``, ``clear_after_long_trip``       No second device: the state it served no longer
+      state                                                     state in which ``n0`` is low through a clear                                                           occurs (entry 34)
+E3    The sf to fs spread lies in ``a``, not in       breaks    Left to the next revision                        ``make population``                                   Open with N4
+      ``|C0|``
+E4    A power-on set reset by any fall sets the       breaks    Reset level a rail voltage between the latch's   ``dip_pair_no_false_set``, ``outage_sets_flag``       See the results page
+      flag inside the supply range                              hold level and 1.62 V
+E5    Feedback gated by ``b1`` alone has no gain      breaks    ``b1`` switches where ``n0`` is n Ut ln 100      ``near_trip`` on a 0.2 mV grid, ``lowest_n0_share``   Fixed (entry 30)
+      where ``n0`` parks                                        below ``vshift``, by a pull-down matched to its
+                                                                pull-up; the cascode narrows the band
+====  ==============================================  ========  ===============================================  ====================================================  ===============================================
