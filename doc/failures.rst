@@ -445,6 +445,8 @@ Attempt  Change                                               ss_cold (mV)    sf
 2        like-capacitor divider and MM (entries 17 and 18),   42.5            17.9            ``signoff run``, trapezoidal
          extracted core                                                                       integration
 3        as 2, gear integration (entry 24)                    40.4            14.1            ``signoff run``, this revision
+4        cascode on the input nfet with the decision of       4.52            4.50            standalone ``step_trip`` on the
+         entry 30; tt 8.15 and fs 5.03 mV                                                     schematic core
 =======  ===================================================  ==============  ==============  =====================================
 
 After attempt 3 the error no longer comes from the ratios. At sf, code 2,
@@ -458,6 +460,15 @@ overdrive to set within 3 ms, while the ramp at 1 mV/ms gives the stage
 tens of milliseconds. A cascode between the input nfet and ``n0`` would
 hold the nfet's drain still and is the next attempt. The row stays
 pending.
+
+Attempt 4 closes the slow corners but opens tt and fs. With the cascode
+``n0`` no longer pulls ``sense`` through the input nfet's overlap, and the
+divider's tree MIMs, set for that pull, now leave ``sense`` about 1.4 mV
+above its ratio right after a step from 1.8 to 1.465 V at tt, where it
+then creeps by another 0.5 mV over 3 ms (standalone transient on the
+schematic core), so a step reads the trip 8 mV high. The divider is
+changed in the next revision, and the row stays pending with its four
+attempts.
 
 24. Trapezoidal ringing in the latch
 ====================================
@@ -724,4 +735,49 @@ no longer reaches ``sense``; the input nfet's drain ``nc`` moves about
 against ``trip``'s full swing. The reads agree at every corner (entry 33),
 and a clear at 1.62 V after 1 s latched leaves the flag under 3 uV
 (``steps`` bench at ss_cold, sf and fs).
+
+35. Power-on set
+================
+
+The 10 us outage of entry 19 needed a state that a loss of the rail resets
+by its level, not by stored charge leaking away. ``brw_poweron`` keeps one
+bit on ``armed``; a stack that conducts only above about two thresholds of
+rail holds its complement ``disarm`` low, and ``disarm`` is pulled up from
+``held``, a node charged from the rail through a diode onto 200 fF, once
+the rail falls below the reset level. On the next rise MF pulls ``trip``
+high until ``trip`` stands two thresholds above ``vlatch``, which the
+block reads through a diode, and then re-arms. The attempts on the way
+are given in the following table (standalone runs on the schematic core
+with fixed codes, block variants not kept).
+
+=======  ==========================================================  ====================================================
+Attempt  Block                                                       Result
+=======  ==========================================================  ====================================================
+8        inverter on ``held`` with ``armed`` as its input            ``held`` drained as the rail fell; a dip to 0.4 V
+                                                                     did not disarm at tt
+9        stack gated by the rail, no diode under it                  reset level 0.55 to 0.6 V at tt, too close to the
+                                                                     latch's hold level at sf
+10       regular-threshold diode under the stack                     reset level 1.15 to 1.35 V at tt, and the block
+                                                                     fired and re-armed during the fall
+11       re-arm through a diode into ``vlatch``, MQ at L=4           stayed disarmed after power-up at ff_hot, ``trip``
+                                                                     held high
+12       as 11 without the diode                                     reset level 0.55 to 0.75 V, no re-arm at 1.62 V at
+                                                                     tt, ss_cold and fs
+13       as 11 with MF lvt L=0.5                                     every bench met; MF leaked 0.36 nA at tt, 40 nA at
+                                                                     ff_hot
+14       MF at L=2                                                   4 pA at tt; came up armed on a 10 ms ramp from 0 V
+15       50 fF on ``armed``, re-arm pair W=0.42, MQ at L=8           no re-arm at fs and 1.62 V
+16       lvt diode in the re-arm path                                re-armed at 1.2 V at fs, 0.1 V above its reset level
+17       W=1 re-arm pair, MQ at L=16, regular re-arm diode (built)   every outage sets the flag at every corner
+=======  ==========================================================  ====================================================
+
+The reset level of the built block, the highest dip (1 us edges, 10 us at
+the level) after which ``armed`` falls, is 0.71 to 1.13 V over the five
+corners and a part resting at 1.62 or 1.98 V, against a hold level of the
+latch alone of 0.31 to 0.51 V (standalone bisections to 7 mV), so the
+narrowest margin is 0.20 V above the hold level at sf and 0.49 V below
+1.62 V at fs. A fall from 1.98 to 1.62 V leaves ``armed`` at the rail, and
+the block adds 4 pA at tt. On a 10 ms ramp from 0 V at ss_cold and sf the
+block is held low only up to about 0.6 V of rail and does not fully
+disarm; MF still raises ``trip`` there and the flag comes up set.
 

@@ -15,10 +15,16 @@
 set sizes {
     input.MP1       pfet_01v8                   4      8    1
     input.MP2       pfet_01v8                   4      8    1
+    input.MPP       pfet_01v8                   1    0.5    1
     input.MN1       nfet_01v8                  48      1    4
-    input.MM        nfet_01v8                  24   0.15    2
+    input.MM        nfet_01v8                   4   0.15    1
+    input.MC        nfet_01v8                   4      1    1
+    input.MNF       nfet_01v8                   2    0.5    1
+    input.MNE       nfet_01v8                0.42    0.5    1
     shifter.MP1     pfet_01v8_lvt             0.5      1    1
+    shifter.MPB     pfet_01v8_lvt              50      1   10
     shifter.MN1     nfet_01v8                 0.5      1    1
+    shifter.MNR     nfet_01v8                0.42    0.5    1
     shifter.MP2     pfet_01v8                 0.5      1    1
     shifter.MN2     nfet_01v8                 0.5      1    1
     shifter.MP3     pfet_01v8                 0.5      1    1
@@ -33,32 +39,48 @@ set sizes {
     latch.MC3       pfet_01v8                   2      2    1
     latch.MC4       pfet_01v8                   2      2    1
     latch.MC5       pfet_01v8                   2      2    1
-    latch.XCA8      cap_mim_m3_1             1.06   1.06    1
-    latch.XCA9      cap_mim_m3_1             1.19   1.19    1
-    latch.XCA10     cap_mim_m3_1             1.33   1.33    1
-    latch.XCA11     cap_mim_m3_1             1.49   1.49    1
-    latch.XCA12     cap_mim_m3_1             1.67   1.67    1
-    latch.XCA13     cap_mim_m3_1             1.87   1.87    1
-    latch.XCA14     cap_mim_m3_1             2.12   2.12    1
+    latch.XCA8      cap_mim_m3_1             2.17   2.17    1
+    latch.XCA9      cap_mim_m3_1             1.21   1.21    1
+    latch.XCA10     cap_mim_m3_1             1.36   1.36    1
+    latch.XCA11     cap_mim_m3_1              1.5    1.5    1
+    latch.XCA12     cap_mim_m3_1             1.69   1.69    1
+    latch.XCA13     cap_mim_m3_1             1.91   1.91    1
+    latch.XCA14     cap_mim_m3_1             2.14   2.14    1
     latch.XCA15     cap_mim_m3_1              3.4    3.4    1
-    latch.XCA16     cap_mim_m3_1             2.82   2.82    1
-    latch.XCA17     cap_mim_m3_1             4.61   4.61    1
-    latch.XCA18     cap_mim_m3_1              4.3    4.3    1
-    latch.XCA19     cap_mim_m3_1             9.67   9.67    1
+    latch.XCA16     cap_mim_m3_1             2.88   2.88    1
+    latch.XCA17     cap_mim_m3_1              4.7    4.7    1
+    latch.XCA18     cap_mim_m3_1             4.48   4.48    1
+    latch.XCA19     cap_mim_m3_1             9.74   9.74    1
     restorer.MP1    pfet_01v8                 1.5    0.5    1
     restorer.MP2    pfet_01v8                 1.5    0.5    1
     restorer.MP3    pfet_01v8                0.42      1    1
     restorer.MP4    pfet_01v8                   1    0.5    1
+    restorer.MPI    pfet_01v8                0.42    0.5    1
     restorer.MN1    nfet_01v8                0.42      8    1
     restorer.MN1B   nfet_01v8                0.42      8    1
     restorer.MN2    nfet_01v8                0.42      1    1
     restorer.MN3    nfet_01v8                0.42      1    1
     restorer.MN4    nfet_01v8                   1    0.5    1
+    restorer.MNI    nfet_01v8                0.42    0.5    1
     restorer.XCT    cap_mim_m3_1               15     15    1
+    poweron.MH      pfet_01v8_lvt            0.42      1    1
+    poweron.MP      pfet_01v8_lvt            0.42      8    1
+    poweron.MQ      pfet_01v8_lvt            0.42     16    1
+    poweron.MK      pfet_01v8                0.42      1    1
+    poweron.MF      pfet_01v8_lvt               1      2    1
+    poweron.MN      nfet_01v8                0.42      1    1
+    poweron.MS      nfet_01v8                0.42      1    1
+    poweron.MY      nfet_01v8_lvt               2    0.5    1
+    poweron.MD      nfet_01v8                0.42    0.5    1
+    poweron.MR      nfet_01v8                   1    0.5    1
+    poweron.MZ      nfet_01v8                   1    0.5    1
+    poweron.XCH     cap_mim_m3_1               10     10    1
+    poweron.XCS     cap_mim_m3_1                5      5    1
+    poweron.XCD     cap_mim_m3_1                3      3    1
 }
 
-# Generator options beyond the sizes. The input nfet's n0 stripes carry no
-# first metal along their length, which keeps n0 off the gate fingers. The
+# Generator options beyond the sizes. The input nfet's nc stripes carry no
+# first metal along their length, which keeps nc off the gate fingers. The
 # MOS capacitors sit on their inverter's ring, which brings the contacts of
 # that shared side.
 set options {
@@ -203,7 +225,8 @@ proc device_cell {model w l nf guard {extra {}}} {
     select top cell
     set bbox [box values]
     box values -1000000 -1000000 1000000 1000000
-    select area [dict get {nfet_01v8 nfet pfet_01v8 pfet pfet_01v8_lvt pfetlvt cap_mim_m3_1 mimcap} $model]
+    select area [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt
+                           cap_mim_m3_1 mimcap} $model]
     set gate [select bbox]
     select clear
     set ::cells($name) [list $bbox $gate]
@@ -355,14 +378,15 @@ load $top
 # ----------------------------------------------------------------------------
 
 # Rows from the bottom: nfets in one substrate ring, pfets in their wells,
-# the vshift, trip and vlatch tracks, then the tap string with the ratio
-# capacitors over it. Each level follows the sizes below it.
+# the vshift, trip, s8 and vlatch tracks, then the tap string with the ratio
+# capacitors over it. Each level follows the sizes below it. The power-on
+# block stands east of all of it.
 set talls  {restorer.MN1 restorer.MN1B}
-set smalls {shifter.MN1 shifter.MN2 shifter.MN3 shifter.MN4 latch.MNL latch.MNS
-            restorer.MN2 restorer.MN3 restorer.MN4}
+set smalls {input.MNE input.MNF shifter.MNR shifter.MN2 shifter.MN3 shifter.MN4
+            latch.MNL latch.MNS restorer.MNI restorer.MN2 restorer.MN3 restorer.MN4}
 
 set height [expr {2 * [mos input.MN1 diff]}]
-foreach name $cancel {
+foreach name [concat $cancel input.MC] {
     set height [expr {$height + 0.27 + 2 * [mos $name diff]}]
 }
 foreach name [concat $talls $smalls] {
@@ -404,8 +428,9 @@ set pfet_top [expr {max($pfet_top, $pfet_base + $y2 - $y1 + $y4 - $y3 - 2 * $rin
 
 set vshift_y [expr {$pfet_top + 0.4}]
 set trip_y [expr {$vshift_y + 0.6}]
-set band_y [expr {$trip_y + 0.45}]
-set vlatch_y [expr {$trip_y + 0.8}]
+set s8_y [expr {$trip_y + 0.6}]
+set band_y [expr {$s8_y + 0.45}]
+set vlatch_y [expr {$s8_y + 0.8}]
 set tap_base [expr {$vlatch_y + 0.35}]
 
 # ----------------------------------------------------------------------------
@@ -442,13 +467,14 @@ wire metal2 0.3 $x $y $x $approach_y $trip_x $approach_y $trip_x $trip_y
 
 lassign [footprint input.MN1 270 0] x1
 place input.MN1 [expr {1.45 - $x1}] $input_y 270
+lassign [gate input.MN1] sense_x
 
-# MM's fingers under MN1, on the same gate centre line
-lassign [at input.MN1 0 0] x y
+# MM's fingers and the cascode under MN1, gate contacts in one column
+lassign [at input.MN1 0 0] - y
 set y [expr {$y - [mos input.MN1 diff]}]
-foreach name $cancel {
+foreach name [concat $cancel input.MC] {
     set y [expr {$y - 0.27 - [mos $name diff]}]
-    place $name $x $y 270
+    place $name [expr {$sense_x + [mos $name pad]}] $y 270
     set y [expr {$y - [mos $name diff]}]
 }
 
@@ -457,7 +483,6 @@ foreach name $cancel {
 set fingers [lindex $size(input.MN1) 3]
 set pitch [expr {[mos input.MN1 contact 1] - [mos input.MN1 contact 0]}]
 set span [expr {($fingers - 1) * $pitch / 2.0 + [mos input.MN1 padhalf]}]
-lassign [gate input.MN1] sense_x
 set sense_y [expr {$input_y + ($fingers - 1) * $pitch / 2.0}]
 set last [lindex $cancel end]
 lassign [gate $last] - y
@@ -473,36 +498,81 @@ for {set index 0} {$index <= $fingers} {incr index 2} {
 }
 wire metal1 0.23 $bar_x $rail_y $bar_x [lindex [contact input.MN1 $fingers] 1]
 
-# MM's stripes joined inside MN1's source bar, trip leaves below them
-set cancel_x [expr {$row_end - 0.2}]
+# MM's stripes joined at its far end, trip leaves from there
+set cancel_x [expr {[lindex [at $last 0 [expr {-[mos $last half]}]] 0] - 0.2}]
 lassign [contact [lindex $cancel 0] 1] - y1
 lassign [contact $last 0] - y2
-set cancel_y [expr {$y2 - 0.55}]
-wire metal1 0.23 $cancel_x $y1 $cancel_x $cancel_y
+set cancel_y [expr {($y1 + $y2) / 2.0}]
+wire metal1 0.23 $cancel_x $y1 $cancel_x $y2
 via via1 $cancel_x $cancel_y
 
-lassign [footprint shifter.MN1 90v 0] x1
-lassign [footprint shifter.MP1 90 1] x2 y2
-set x [expr {max($bar_x + 0.7 - $x1, $pair_right + $well_gap - $x2)}]
-place shifter.MN1 $x $small_y 90v
-place shifter.MP1 $x [expr {$pfet_base - $y2}] 90 1
-lassign [extent shifter.MP1] - - first_right
-strap shifter.MP1 0 n [lindex [ringline shifter.MP1] 3]
-column shifter.MP1 shifter.MN1
-
-# n0 from the drain stripes to the load and the first inverter
 set n0_y [expr {$pfet_base + 0.1}]
 set drain_y [expr {$n0_y - 0.55}]
-lassign [contact input.MP1 1] n0_x top_y
-via via1 $n0_x $top_y
+
+# MPP in its own vlatch ring, MNE under it, MNF beside
+lassign [footprint input.MPP 90 1] x1 y1
+place input.MPP [expr {$pair_right + $well_gap - $x1}] [expr {$pfet_base - $y1}] 90 1
+lassign [at input.MPP 0 0] x
+place input.MNE $x $small_y 90v
+lassign [extent input.MNE] - - x1
+lassign [footprint input.MNF 90v 0] x2
+place input.MNF [expr {$x1 + 0.9 - $x2}] $small_y 90v
+strap input.MPP 0 n [lindex [ringline input.MPP] 3]
+column input.MPP input.MNE 0 1
+lassign [contact input.MPP 0] x y
+stack 1 3 $x $y
+wire metal3 0.3 $x $y $x $vlatch_y
+
+# MP1's load is MPB in the east block, so b1 drops from MP1's drain to the
+# links in the nfet row.
+lassign [extent input.MNF] - - x1
+lassign [extent input.MPP] - - x2
+lassign [footprint shifter.MP1 90 1] x3 y3
+set x [expr {max($x1 + 1.0, $x2 + $well_gap - $x3)}]
+place shifter.MP1 $x [expr {$pfet_base - $y3}] 90 1
+lassign [extent shifter.MP1] - - first_right
+strap shifter.MP1 0 n [lindex [ringline shifter.MP1] 3]
+lassign [contact shifter.MP1 1] x y
+wire metal1 0.23 $x $y $x [expr {$small_y + 1.4}]
+lassign [gate shifter.MP1] x y
+wire metal1 0.23 $x $y $x $n0_y
+
+# y between MNE and MNF, b1 from the first inverter to MNF's gate
+lassign [contact input.MNE 1] x1 y1
+lassign [contact input.MNF 0] x2 y2
+set x [expr {($x1 + $x2) / 2.0}]
+via via1 $x1 $y1
+via via1 $x2 $y2
+wire metal2 0.3 $x1 $y1 $x $y1 $x $y2 $x2 $y2
+lassign [gate input.MNF] x1 y1
+lassign [contact shifter.MP1 1] x2
+set y [expr {$small_y + 1.4}]
+wire metal1 0.23 $x1 $y1 $x1 $y $x2 $y
+
+# nc and n0 through the input column
+lassign [contact input.MP1 1] nc_x top_y
 for {set index 1} {$index < $fingers} {incr index 2} {
     lassign [contact input.MN1 $index] - y
-    via mcon $n0_x $y
-    via via1 $n0_x $y
+    via mcon $nc_x $y
+    via via1 $nc_x $y
 }
-lassign [contact input.MN1 1] - low_y
+lassign [contact input.MN1 [expr {$fingers - 1}]] - high_y
+lassign [contact input.MC 1] - low_y
+via via1 $nc_x $low_y
+wire metal2 0.3 $nc_x $low_y $nc_x $high_y
+
+set n0_x [expr {$nc_x - 1.0}]
+lassign [contact input.MC 0] - low_y
+via via1 $n0_x $low_y
+via via1 $nc_x $top_y
+wire metal2 0.3 $n0_x $low_y $n0_x $n0_y
+wire metal2 0.3 $nc_x $n0_y $nc_x $top_y
+foreach name {input.MPP input.MNF} {
+    lassign [contact $name 1] x y
+    wire metal1 0.23 $x $y $x $n0_y
+    via via1 $x $n0_y
+}
 lassign [gate shifter.MP1] x
-wire metal2 0.3 $n0_x $low_y $n0_x $top_y
 wire metal2 0.3 $n0_x $n0_y $x $n0_y
 via via1 $x $n0_y
 
@@ -568,16 +638,27 @@ wire metal3 0.3 $vdd_x1 $port_y $vdd_x1 $edge
 # Restorer
 # ----------------------------------------------------------------------------
 
-# MN1B stands beside MN1 and pushes the next column to the right.
+# The shifter's MNR stands beside MNI, gate contacts facing, and MN1B
+# beside MN1. Each pushes the next column to the right.
 set left [expr {$vdd_xa + 0.7}]
-foreach {pfet nfet drains} {restorer.MP1 restorer.MN2 0 restorer.MP2 restorer.MN1 1
-                            restorer.MP3 restorer.MN3 1 restorer.MP4 restorer.MN4 1} {
+foreach {pfet nfet drains} {restorer.MPI restorer.MNI 1 restorer.MP1 restorer.MN2 0
+                            restorer.MP2 restorer.MN1 1 restorer.MP3 restorer.MN3 1
+                            restorer.MP4 restorer.MN4 1} {
     lassign [footprint $pfet 90 0] x1 - x2
     place $pfet [expr {$left - $x1}] $vdd_y 90
     set left [expr {$left + $x2 - $x1 + 0.6}]
     lassign [at $pfet 0 0] x
     place $nfet $x [nfet_y $nfet] 90v
     column $pfet $nfet $drains [expr {$nfet ne "restorer.MN1"}]
+    if {$nfet eq "restorer.MNI"} {
+        lassign [gate restorer.MNI] x
+        lassign [footprint shifter.MNR 90h 0] x1
+        place shifter.MNR [expr {$x + 0.45 - $x1}] $small_y 90h
+        lassign [extent shifter.MNR] - - x2
+        lassign [footprint restorer.MN2 90v 0] x3
+        lassign [footprint restorer.MP1 90 0] x4
+        set left [expr {max($left, $x2 + 0.5 - $x3 + $x4)}]
+    }
     if {$nfet eq "restorer.MN1"} {
         lassign [gate restorer.MN1] x
         lassign [footprint restorer.MN1B 90 0] x1
@@ -590,9 +671,29 @@ foreach {pfet nfet drains} {restorer.MP1 restorer.MN2 0 restorer.MP2 restorer.MN
 }
 set vdd_x2 [expr {[lindex [extent restorer.MP4] 2] + 0.5}]
 ring n $vdd_xa $vdd_y1 $vdd_x2 $short_y2
-foreach name {restorer.MP1 restorer.MP3 restorer.MP4} {
+foreach name {restorer.MPI restorer.MP1 restorer.MP3 restorer.MP4} {
     strap $name 0 n $short_y2
 }
+
+# clear, b1 and clearb at MNI and MNR
+lassign [gate restorer.MNI] x1 y1
+lassign [gate shifter.MNR] x2
+lassign [gate restorer.MN2] x3
+rect metal1 $x1 [expr {$y1 - 0.115}] $x2 [expr {$y1 + 0.115}]
+via via1 $x1 $y1
+via via1 $x3 $y1
+wire metal2 0.3 $x1 $y1 $x3 $y1
+lassign [contact shifter.MNR 0] x y
+wire metal1 0.23 $x $y $x [expr {$small_y + 1.4}]
+via via1 $x [expr {$small_y + 1.4}]
+lassign [contact shifter.MNR 1] x y
+wire metal1 0.23 $x $y $x $rail_y
+lassign [gate input.MNE] x1
+lassign [contact restorer.MNI 1] x2
+set y [expr {$small_y + 1.9}]
+via via1 $x1 $y
+via via1 $x2 $y
+wire metal2 0.3 $x1 $y $x2 $y
 
 # x1 between the series nfets, vss on top of MN1B
 lassign [contact restorer.MN1 0] x1 y
@@ -673,7 +774,7 @@ foreach {pfet nfet cap} {shifter.MP2 shifter.MN2 latch.MC3 shifter.MP3 shifter.M
 }
 
 # b1 to b4 between inverters
-set previous shifter.MN1
+set previous shifter.MP1
 foreach {next level} {shifter.MN2 1.4 shifter.MN3 0.8 shifter.MN4 1.4 restorer.MN1 1.9} {
     lassign [contact $previous 1] x1
     lassign [gate $next] x2
@@ -685,13 +786,10 @@ foreach {next level} {shifter.MN2 1.4 shifter.MN3 0.8 shifter.MN4 1.4 restorer.M
 }
 via via1 [lindex [gate restorer.MN1B] 0] $y
 
-# nfet group
-set right 0
-foreach name [concat input.MN1 $talls $smalls] {
-    set right [expr {max($right, [lindex [extent $name] 2])}]
-}
-ring p 1.0 $rail_y [expr {$right + 0.6}] $nfet_top {b}
-rect metal1 0 [expr {$rail_y - 0.15}] 1.6 [expr {$rail_y + 0.15}]
+# b1 on to MPB
+lassign [gate shifter.MN2] b1_x
+set b1_y $inner_top
+via via1 $b1_x $b1_y
 
 # ----------------------------------------------------------------------------
 # Tap string
@@ -879,9 +977,275 @@ foreach {k cap} {15 latch.MC3 17 latch.MC4 19 latch.MC5} {
     via mcon $land $y2
 }
 
+# s8 down beside the load pair and under MN1 to the cascode gate, which
+# keeps it off sense and bias
+set x [node_x 8]
+lassign [extent input.MPP] x2
+set s8_x [expr {($pair_right + $x2) / 2.0}]
+lassign [gate input.MC] gate_x gate_y
+wire metal1 0.23 $x $lead(8) $x $s8_y
+via via1 $x $s8_y
+wire metal2 0.3 $x $s8_y $s8_x $s8_y
+via via2 $s8_x $s8_y
+wire metal3 0.3 $s8_x $s8_y $s8_x $gate_y $gate_x $gate_y
+stack 1 3 $gate_x $gate_y
+
 # vss: rail, left edge and the dummy at the low end of the string
 lassign [contact latch.dummy_left 0] x y
 wire metal1 0.4 0.2 $rail_y 0.2 $y $x $y
+
+# ----------------------------------------------------------------------------
+# Power-on block
+# ----------------------------------------------------------------------------
+
+# A corridor east of the trip capacitor brings vdd on metal 1, b1 on metal 2,
+# trip and vlatch on metal 3, and the leads of CS and CD on metal 4.
+lassign [extent restorer.XCT] - cap_y1 cap_x2
+lassign [extent latch.dummy_right] - - tap_x2
+set corridor [expr {max($cap_x2, $tap_x2)}]
+set supply_x [expr {$corridor + 0.6}]
+set b1_cx [expr {$corridor + 1.3}]
+set trip_cx [expr {$b1_cx + 0.8}]
+set vlatch_cx [expr {$trip_cx + 0.9}]
+set armed_x [expr {$vlatch_cx + 0.8}]
+set disarm_x [expr {$armed_x + 0.8}]
+set east_x1 [expr {$disarm_x + 0.8}]
+
+# Nets cross under the block on metal 2. The nfets reach the lower set of
+# tracks and the pfets the upper set, which keeps their first-metal lines
+# apart.
+set east_y [expr {$rail_y + 2.8}]
+set below_y [expr {$east_y - 1.2}]
+foreach {net level} {foot 0 trip 1 disarm 2 armed 3 vdd 4} {
+    set nfet_track($net) [expr {$east_y + 1.2 + 0.6 * $level}]
+    set nfet_reach($net) {}
+}
+foreach {net level} {trip 3 disarm 2 armed 1 vdd 0} {
+    set pfet_track($net) [expr {$inner_top - 0.6 * $level}]
+    set pfet_reach($net) {}
+}
+
+proc drop {x y level} {
+    wire metal1 0.23 $x $y $x $level
+    via via1 $x $level
+}
+
+proc track {y xs} {
+    wire metal2 0.3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Upright pfets in one ring with their bottoms in line, giving the ring's
+# far corner
+proc well_row {names x1 y1} {
+    set left [expr {$x1 + 0.7}]
+    set top $y1
+    foreach name $names {
+        lassign [footprint $name 90 0] fx1 - fx2
+        set y [expr {$y1 + 0.425 + [mos $name diff]}]
+        place $name [expr {$left - $fx1}] $y 90
+        set left [expr {$left + $fx2 - $fx1 + 0.6}]
+        set top [expr {max($top, $y + [mos $name diff])}]
+    }
+    list [expr {[lindex [extent [lindex $names end]] 2] + 0.5}] [expr {$top + 0.425}]
+}
+
+set vdd_ring_y1 [expr {$pfet_base + $ring_inset}]
+lassign [well_row {poweron.MF poweron.MK} $east_x1 $vdd_ring_y1] vdd_ring_x2 vdd_ring_y2
+ring n $east_x1 $vdd_ring_y1 $vdd_ring_x2 $vdd_ring_y2 {l}
+set held_x1 [expr {$vdd_ring_x2 + $well_gap + 2 * $ring_inset}]
+lassign [well_row {poweron.MQ poweron.MP poweron.MH} $held_x1 $vdd_ring_y1] held_x2 held_y2
+ring n $held_x1 $vdd_ring_y1 $held_x2 $held_y2 {r}
+foreach {name ring_top} [list poweron.MF $vdd_ring_y2 poweron.MK $vdd_ring_y2 poweron.MQ $held_y2 \
+                             poweron.MP $held_y2 poweron.MH $held_y2] {
+    strap $name 0 n $ring_top
+}
+
+# MH is a diode onto the held ring.
+lassign [gate poweron.MH] x y
+rect locali [expr {$x - 0.085}] $vdd_ring_y1 [expr {$x + 0.085}] $y
+
+foreach {name net} {poweron.MF trip poweron.MK armed poweron.MQ disarm poweron.MP disarm poweron.MH vdd} {
+    lassign [contact $name 1] x y
+    drop $x $y $pfet_track($net)
+    lappend pfet_reach($net) $x
+}
+foreach {name net} {poweron.MF armed poweron.MK disarm poweron.MQ armed poweron.MP vdd} {
+    lassign [gate $name] x y
+    drop $x $y $pfet_track($net)
+    lappend pfet_reach($net) $x
+}
+
+# nfets in the shared substrate ring, each stripe to the track on its side
+set left [expr {$east_x1 + 0.8}]
+foreach name {poweron.MZ poweron.MR poweron.MN poweron.MS poweron.MD poweron.MY} {
+    lassign [footprint $name 90v 0] x1 - x2
+    place $name [expr {$left - $x1}] $east_y 90v
+    set left [expr {$left + $x2 - $x1 + 0.9}]
+}
+foreach {name net} {poweron.MR disarm poweron.MN disarm poweron.MS foot poweron.MD armed poweron.MY foot} {
+    lassign [contact $name 1] x y
+    drop $x $y $nfet_track($net)
+    lappend nfet_reach($net) $x
+}
+foreach {name net} {poweron.MR trip poweron.MN vdd poweron.MS armed poweron.MD disarm poweron.MY foot} {
+    lassign [gate $name] x y
+    drop $x $y $nfet_track($net)
+    lappend nfet_reach($net) $x
+}
+set rearm_x {}
+set mid_x {}
+set foot_x {}
+foreach {name net} {poweron.MZ rearm_x poweron.MR rearm_x poweron.MN mid_x poweron.MS mid_x poweron.MD foot_x} {
+    lassign [contact $name 0] x y
+    drop $x $y $below_y
+    lappend $net $x
+}
+lassign [gate poweron.MZ] x y
+drop $x $y $below_y
+lappend rearm_x $x
+lassign [contact poweron.MY 0] x y
+wire metal1 0.23 $x $y $x $rail_y
+
+# foot rises between MD and MY
+lassign [extent poweron.MD] - - x1
+lassign [extent poweron.MY] x2
+set x [expr {($x1 + $x2) / 2.0}]
+via via1 $x $below_y
+drop $x $below_y $nfet_track(foot)
+lappend foot_x $x
+lappend nfet_reach(foot) $x
+foreach xs [list $rearm_x $mid_x $foot_x] {
+    track $below_y $xs
+}
+
+# vlatch from its track down to MZ
+lassign [contact poweron.MZ 1] x y
+wire metal1 0.23 $x $y $x $nfet_track(foot)
+stack 1 3 $x $nfet_track(foot)
+wire metal3 0.3 $vlatch_cx $vlatch_y $vlatch_cx $nfet_track(foot) $x $nfet_track(foot)
+rect metal3 $top_x [expr {$vlatch_y - 0.15}] [expr {$vlatch_cx + 0.15}] [expr {$vlatch_y + 0.15}]
+
+# trip from the trip capacitor's bottom plate, both levels
+set y [expr {max($cap_y1 + 0.6, $pfet_track(trip) + 0.8)}]
+wire metal3 0.5 [expr {$cap_x2 - 0.5}] $y $trip_cx $y $trip_cx $nfet_track(trip)
+foreach level [list $pfet_track(trip) $nfet_track(trip)] {
+    via via2 $trip_cx $level
+}
+lappend pfet_reach(trip) $trip_cx
+lappend nfet_reach(trip) $trip_cx
+
+# vdd leaves the trip capacitor's top plate under its lower edge, because
+# the bottom plate's contacts take the east side. The vias stand clear of
+# the bottom plate, which is trip.
+lassign [at restorer.XCT 0 0] x y
+set x [expr {$x + [side restorer.XCT] / 2.0 - 1.5}]
+set supply_y [expr {$cap_y1 - 0.6}]
+set y2 [expr {$vdd_ring_y1 + 1.5}]
+wire metal4 0.5 $x $y $x $supply_y $supply_x $supply_y
+stack 1 4 $supply_x $supply_y
+wire metal1 0.23 $supply_x $supply_y $supply_x $y2 $east_x1 $y2
+wire metal1 0.23 $east_x1 $vdd_ring_y1 $east_x1 $nfet_track(vdd)
+via via1 $east_x1 $pfet_track(vdd)
+via via1 $east_x1 $nfet_track(vdd)
+lappend pfet_reach(vdd) $east_x1
+lappend nfet_reach(vdd) $east_x1
+
+# disarm and armed rise at the foot of their capacitor leads
+foreach net {disarm armed} {
+    set x [set ${net}_x]
+    stack 1 4 $x $pfet_track($net)
+    drop $x $pfet_track($net) $nfet_track($net)
+    lappend pfet_reach($net) $x
+    lappend nfet_reach($net) $x
+}
+foreach net {trip disarm armed vdd} {
+    track $pfet_track($net) $pfet_reach($net)
+}
+foreach net {foot trip disarm armed vdd} {
+    track $nfet_track($net) $nfet_reach($net)
+}
+
+# MPB in its own b1 well over the rings. Sources strap to the ring, the gate
+# contacts join along the top and meet the first source stripe.
+lassign [footprint shifter.MPB 0 1] x1 y1
+place shifter.MPB [expr {$east_x1 - $x1}] [expr {$held_y2 + $ring_inset + $well_gap - $y1}] 0 1
+set count [lindex $size(shifter.MPB) 3]
+set ring_bottom [lindex [ringline shifter.MPB] 1]
+for {set index 0} {$index <= $count} {incr index 2} {
+    lassign [contact shifter.MPB $index] x y
+    rect locali [expr {$x - 0.085}] $ring_bottom [expr {$x + 0.085}] $y
+}
+lassign [at shifter.MPB 0 [mos shifter.MPB pad]] - bar_y
+set pitch [expr {[mos shifter.MPB contact 1] - [mos shifter.MPB contact 0]}]
+lassign [contact shifter.MPB 0] x1 y
+lassign [contact shifter.MPB $count] x2
+set stripe_top [expr {$y + [mos shifter.MPB half] - 0.3}]
+wire metal1 0.23 $x1 $stripe_top $x1 $bar_y [expr {$x2 - $pitch / 2.0}] $bar_y
+via via1 $x1 $bar_y
+wire metal2 0.3 $b1_x $b1_y $b1_cx $b1_y $b1_cx $bar_y $x1 $bar_y
+
+# MPB's drains on a metal 2 bar to the vss line at the east edge
+set sink_y [expr {$y - [mos shifter.MPB half] + 0.6}]
+for {set index 1} {$index < $count} {incr index 2} {
+    lassign [contact shifter.MPB $index] x
+    via via1 $x $sink_y
+}
+
+# CD and CS sit over MPB and lead west. CH sits above them and leads east
+# to the held ring. The bottom plates meet the vss line.
+lassign [footprint poweron.XCD 0 0] x1 y1 x2 y2
+set mim_x [expr {$east_x1 + 0.3}]
+set mim_y [expr {[lindex [extent shifter.MPB] 1] + 0.3}]
+place poweron.XCD [expr {$mim_x - $x1}] [expr {$mim_y - $y1}] 0
+set cd_right [expr {$mim_x + $x2 - $x1}]
+lassign [footprint poweron.XCS 0 0] x1 y1 x2 y2
+place poweron.XCS [expr {$cd_right + $cap_gap - $x1}] [expr {$mim_y - $y1}] 0
+lassign [extent poweron.XCS] - - cs_right cs_top
+lassign [footprint poweron.XCH 180 0] x1 y1
+place poweron.XCH [expr {$mim_x - $x1}] [expr {$cs_top + $mim_clear - $y1}] 180
+lassign [extent poweron.XCH] - ch_y1 ch_right
+
+lassign [at poweron.XCD 0 0] x y
+wire metal4 0.5 [expr {$x - [side poweron.XCD] / 2.0 + 0.5}] $y $disarm_x $y $disarm_x $pfet_track(disarm)
+lassign [at poweron.XCS 0 0] x y
+lassign [extent poweron.XCD] - - - y
+set y [expr {$y + 0.6}]
+wire metal4 0.5 [expr {$x - [side poweron.XCS] / 2.0 + 0.5}] $y $armed_x $y $armed_x $pfet_track(armed)
+
+set held_x [expr {max($cs_right, $ch_right) + 0.6}]
+set vss_x [expr {max($held_x, $held_x2) + 0.9}]
+lassign [at poweron.XCH 0 0] x y
+set land_y [expr {$vdd_ring_y2 + 1.0}]
+wire metal4 0.5 [expr {$x + [side poweron.XCH] / 2.0 - 0.5}] $y $held_x $y $held_x $land_y $held_x2 $land_y
+stack 1 4 $held_x2 $land_y
+
+wire metal3 0.5 $vss_x $y $vss_x $rail_y
+rect metal3 [expr {$x + [side poweron.XCH] / 2.0 + 0.05}] [expr {$y - 0.5}] $vss_x [expr {$y + 0.5}]
+lassign [at poweron.XCS 0 0] x y
+rect metal3 [expr {$x + [side poweron.XCS] / 2.0 + 0.05}] [expr {$y - 0.5}] $vss_x [expr {$y + 0.5}]
+lassign [extent poweron.XCD] - y1 x1 y2
+lassign [extent poweron.XCS] x2
+rect metal3 [expr {$x1 - 0.1}] $y1 [expr {$x2 + 0.1}] $y2
+lassign [contact shifter.MPB 1] x
+wire metal2 0.3 $x $sink_y $vss_x $sink_y
+via via2 $vss_x $sink_y
+stack 1 3 $vss_x $rail_y
+
+# ----------------------------------------------------------------------------
+# Substrate ring
+# ----------------------------------------------------------------------------
+
+set right $vss_x
+foreach name [concat input.MN1 $talls $smalls] {
+    set right [expr {max($right, [lindex [extent $name] 2])}]
+}
+foreach name [array names inst poweron.M*] {
+    if {[lindex $size($name) 0] in {nfet_01v8 nfet_01v8_lvt}} {
+        set right [expr {max($right, [lindex [extent $name] 2])}]
+    }
+}
+ring p 1.0 $rail_y [expr {$right + 0.6}] $nfet_top {b}
+rect metal1 0 [expr {$rail_y - 0.15}] 1.6 [expr {$rail_y + 0.15}]
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -18,4 +18,5 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, round(900 * box.height() / box.width()))
+scale = 16  # pixels per um, so that the picture grows with the core
+view.save_image(png, round(scale * box.width()), round(scale * box.height()))

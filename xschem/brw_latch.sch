@@ -458,37 +458,37 @@ MU0..MU19 W=20 L=0.35: twenty equal units. Taps t3 to t5 supply the
 shifting inverters only, so their load does not move the trip.
 lvt at its minimum L gives 2.5 nA at tt.
 Taps t3, t4, t5 at units 15, 17, 19 from vss.} 240 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 520 0 0 {name=CA8 model=cap_mim_m3_1 W=1.06 L=1.06 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4040 520 0 0 {name=CA8 model=cap_mim_m3_1 W=2.17 L=2.17 MF=1 spiceprefix=X}
 N 4040 490 4040 460 {lab=s8}
 C {lab_pin.sym} 4040 460 0 1 {name=p343 sig_type=std_logic lab=s8}
 N 4040 550 4040 590 {lab=vlatch}
 C {lab_pin.sym} 4040 590 0 1 {name=p345 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 520 0 0 {name=CA9 model=cap_mim_m3_1 W=1.19 L=1.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 520 0 0 {name=CA9 model=cap_mim_m3_1 W=1.21 L=1.21 MF=1 spiceprefix=X}
 N 4280 490 4280 460 {lab=s9}
 C {lab_pin.sym} 4280 460 0 1 {name=p348 sig_type=std_logic lab=s9}
 N 4280 550 4280 590 {lab=vlatch}
 C {lab_pin.sym} 4280 590 0 1 {name=p350 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 520 0 0 {name=CA10 model=cap_mim_m3_1 W=1.33 L=1.33 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 520 0 0 {name=CA10 model=cap_mim_m3_1 W=1.36 L=1.36 MF=1 spiceprefix=X}
 N 4520 490 4520 460 {lab=s10}
 C {lab_pin.sym} 4520 460 0 1 {name=p353 sig_type=std_logic lab=s10}
 N 4520 550 4520 590 {lab=vlatch}
 C {lab_pin.sym} 4520 590 0 1 {name=p355 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 520 0 0 {name=CA11 model=cap_mim_m3_1 W=1.49 L=1.49 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 520 0 0 {name=CA11 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
 N 4760 490 4760 460 {lab=s11}
 C {lab_pin.sym} 4760 460 0 1 {name=p358 sig_type=std_logic lab=s11}
 N 4760 550 4760 590 {lab=vlatch}
 C {lab_pin.sym} 4760 590 0 1 {name=p360 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 520 0 0 {name=CA12 model=cap_mim_m3_1 W=1.67 L=1.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 520 0 0 {name=CA12 model=cap_mim_m3_1 W=1.69 L=1.69 MF=1 spiceprefix=X}
 N 5000 490 5000 460 {lab=s12}
 C {lab_pin.sym} 5000 460 0 1 {name=p363 sig_type=std_logic lab=s12}
 N 5000 550 5000 590 {lab=vlatch}
 C {lab_pin.sym} 5000 590 0 1 {name=p365 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5240 520 0 0 {name=CA13 model=cap_mim_m3_1 W=1.87 L=1.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5240 520 0 0 {name=CA13 model=cap_mim_m3_1 W=1.91 L=1.91 MF=1 spiceprefix=X}
 N 5240 490 5240 460 {lab=s13}
 C {lab_pin.sym} 5240 460 0 1 {name=p368 sig_type=std_logic lab=s13}
 N 5240 550 5240 590 {lab=vlatch}
 C {lab_pin.sym} 5240 590 0 1 {name=p370 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=CA14 model=cap_mim_m3_1 W=2.12 L=2.12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 900 0 0 {name=CA14 model=cap_mim_m3_1 W=2.14 L=2.14 MF=1 spiceprefix=X}
 N 3800 870 3800 840 {lab=s14}
 C {lab_pin.sym} 3800 840 0 1 {name=p373 sig_type=std_logic lab=s14}
 N 3800 930 3800 970 {lab=vlatch}
@@ -498,29 +498,30 @@ N 4040 870 4040 840 {lab=t3}
 C {lab_pin.sym} 4040 840 0 1 {name=p378 sig_type=std_logic lab=t3}
 N 4040 930 4040 970 {lab=vlatch}
 C {lab_pin.sym} 4040 970 0 1 {name=p380 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 900 0 0 {name=CA16 model=cap_mim_m3_1 W=2.82 L=2.82 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4280 900 0 0 {name=CA16 model=cap_mim_m3_1 W=2.88 L=2.88 MF=1 spiceprefix=X}
 N 4280 870 4280 840 {lab=s16}
 C {lab_pin.sym} 4280 840 0 1 {name=p383 sig_type=std_logic lab=s16}
 N 4280 930 4280 970 {lab=vlatch}
 C {lab_pin.sym} 4280 970 0 1 {name=p385 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 900 0 0 {name=CA17 model=cap_mim_m3_1 W=4.61 L=4.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4520 900 0 0 {name=CA17 model=cap_mim_m3_1 W=4.7 L=4.7 MF=1 spiceprefix=X}
 N 4520 870 4520 840 {lab=t4}
 C {lab_pin.sym} 4520 840 0 1 {name=p388 sig_type=std_logic lab=t4}
 N 4520 930 4520 970 {lab=vlatch}
 C {lab_pin.sym} 4520 970 0 1 {name=p390 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 900 0 0 {name=CA18 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4760 900 0 0 {name=CA18 model=cap_mim_m3_1 W=4.48 L=4.48 MF=1 spiceprefix=X}
 N 4760 870 4760 840 {lab=s18}
 C {lab_pin.sym} 4760 840 0 1 {name=p393 sig_type=std_logic lab=s18}
 N 4760 930 4760 970 {lab=vlatch}
 C {lab_pin.sym} 4760 970 0 1 {name=p395 sig_type=std_logic lab=vlatch}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 900 0 0 {name=CA19 model=cap_mim_m3_1 W=9.67 L=9.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 900 0 0 {name=CA19 model=cap_mim_m3_1 W=9.74 L=9.74 MF=1 spiceprefix=X}
 N 5000 870 5000 840 {lab=t5}
 C {lab_pin.sym} 5000 840 0 1 {name=p398 sig_type=std_logic lab=t5}
 N 5000 930 5000 970 {lab=vlatch}
 C {lab_pin.sym} 5000 970 0 1 {name=p400 sig_type=std_logic lab=vlatch}
 T {CA8..CA19: each MIM cap holds its node on its ratio k during a rail step,
 with C = C_node k / (1 - k) toward vlatch, C_node the node's extracted
-capacitance to vss (4.4 fF at s1..s18, 8 to 10 fF at t3..t5 with their inverter wells).
+capacitance to vss (4.5 fF at s9..s18, 8.4 to 10.3 fF at t3..t5 with their inverter wells,
+16 fF at s8, where the cascode gate adds 8.6 fF at idle at tt).
 Nodes that would need under 2.6 fF, the smallest MIM, are left bare.} 3740 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -150 0 0 {name=MPS
 W=10

@@ -14,14 +14,26 @@ The rail is divided by a 5-bit trimmable string of 175 off-state
 common-source stage, an `nfet_01v8` (W=48 L=1) against an off-state
 `pfet_01v8` load (W=4 L=8) whose gate (`bias`, a node of the same string at
 half the rail) sits half the rail below its source. The stage's own
-switching point is the threshold, so no reference or bias circuit runs.
-Four inverters lift the decision to the rail, and the restorer makes a
-full-swing flag and takes the clear. The latch inverter drives `vlatch`,
-which sources the input stage and tops an off-state PMOS tap string that
-supplies the last three inverters (taps t3 to t5), and a second latch
-inverter drives `vshift`, the supply of the first inverter. A trip removes
-every stage's supply, so the macro latches and draws only leakage until a
-clear arrives.
+switching point is the threshold, so no reference or bias circuit runs. A
+cascode on the input nfet, its gate on a latch tap at 0.4 of the rail,
+gives the stage enough gain that `n0` crosses its whole range within half a
+millivolt of `sense`. The first inverter compares `n0` with `vshift` through
+an lvt pfet against an off-state lvt pfet one hundred times wider, so it
+switches where `n0` is about 0.12 V below the rail at every corner, and a
+feedback nfet on its output then takes `n0` down: the first stage decides,
+and `n0` never rests in its middle range. Three more inverters lift the
+decision to the rail, and the restorer makes a full-swing flag and takes
+the clear. The latch inverter drives `vlatch`, which sources the input
+stage and tops an off-state PMOS tap string that supplies the last three
+inverters (taps t3 to t5), and a second latch inverter drives `vshift`, the
+supply of the first inverter. A trip removes every stage's supply, so the
+macro latches and draws only leakage until a clear arrives. During a clear
+`n0` is held at `vlatch` and the feedback is open, so each clear ends with
+the stage at its armed end and the decision after it is a falling one,
+whatever came before. A power-on set (`brw_poweron`) keeps one bit that a
+fall of the rail below a reset level of 0.7 to 1.1 V resets; on the next
+rise it drives `trip` high until `vlatch` has followed, so every loss of
+the rail leaves the flag set.
 
 Every divider node sits on a pair of MIM capacitors, one to each rail, in
 the ratio at which the node moves with the rail, and about twenty times its
@@ -32,13 +44,14 @@ switch tree's inner nodes balance the input nfet's gate for the codes that
 select them, and `bias` carries MOS capacitors that match the load and its
 dummy. A dummy of the input load on `trip` cancels the charge that the
 load's gate takes when `vlatch` switches, and a second dummy (MM) cancels
-the charge that `n0` couples onto `sense`. A MIM capacitor from the rail to
+the charge that the cascoded drain of the input nfet couples onto `sense`
+when a clear ends a trip. A MIM capacitor from the rail to
 `trip` makes `trip` lead `vlatch` on a power-up ramp, so the flag comes up
 set. The tap string carries MOS decoupling capacitors and MIM ratio
 capacitors toward `vlatch`.
 
 The comparator-latch core (`brw_input`, `brw_shifter`, `brw_latch`,
-`brw_restorer`) is drawn in Magic by `layout/brw_core.tcl` and every bench
+`brw_restorer`, `brw_poweron`) is drawn in Magic by `layout/brw_core.tcl` and every bench
 simulates it as extracted. The divider stays a schematic. The layout is
 shown in `doc/brw_core.png`.
 
@@ -73,17 +86,19 @@ The pins are listed in the following table.
 | `vss` | ground | 0 V | |
 | `trim4`..`trim0` | input | `vss` or `vdd`, static | trim code, a higher code gives a higher trip |
 | `clear` | input | `vss` or `vdd` | high clears the flag, held for at least 5 ms |
-| `flag` | output | `vss` or `vdd` | high once the rail has fallen below the trip since the last clear, and after power-up |
+| `flag` | output | `vss` or `vdd` | high once the rail has fallen below the trip since the last clear, after power-up, and after any loss of the rail |
 
 The leaf cells are xschem schematics in `xschem/`, and `brw_core` and
 `bootrailwatch` are SPICE in `spice/`. `xschem/brw_divider.sch` is written
 by `xschem/brw_divider.tcl` from the size table `xschem/brw_divider.sizes`
 (`make xschem/brw_divider.sch`). The leaves' ports follow the plan,
 adapted to the threshold form chosen: `brw_input` takes `vlatch`, `trip`
-and `bias` in place of tap t1, `brw_shifter` takes `vshift` in place of t2,
-`brw_latch` gives `vlatch`, `vshift` and t3 to t5, and `brw_divider` gives
-`bias` beside `sense`. The reasons are in the design
-notes (`doc/failures.rst`).
+and `bias` in place of tap t1 and the decision's nodes `s8` (its cascode's
+gate), `b1` and `clearb`, `brw_shifter` takes `vshift` in place of t2 and
+`clear` and gives `b1`, `brw_latch` gives `vlatch`, `vshift`, t3 to t5 and
+`s8`, `brw_restorer` gives `clearb`, `brw_poweron` takes `vdd`, `trip` and
+`vlatch`, and `brw_divider` gives `bias` beside `sense`. The reasons are in
+the design notes (`doc/failures.rst`).
 
 ## 2. Results
 
