@@ -9,20 +9,21 @@ package require brw_bench 1.0
 # Codes
 # ----------------------------------------------------------------------------
 
-# Each code's trip is its slow falling trip from an armed part. Code 0 ramps
-# from 1.45 to 1.0 V, its window moving up where it trips higher, and every
-# later code from 50 mV above to 30 mV below the trip of the code before,
-# which holds a step of either sign.
-set trips {}
-for {set code 0} {$code < 32} {incr code} {
-    if {$code == 0} {
-        set trip [::brw::bench::windowedTrip 0 1.45 1.0]
-    } else {
-        set previous [lindex $trips end]
-        set trip [::brw::bench::windowedTrip $code [format %.4f [expr {$previous + 0.05}]] \
-            [format %.4f [expr {$previous - 0.03}]]]
-    }
-    lappend trips $trip
+# Each code's trip is its slow falling trip from an armed part, the ramp
+# starting right after the clear and 50 mV above the trip, so that every
+# code is read the same time after power-up while the divider settles.
+# Code 0 is found first on a ramp from 1.45 to 1.0 V, its window moving up
+# where it trips higher, then read again 50 mV above that; every later code
+# ramps from 50 mV above to 30 mV below the trip of the code before, which
+# holds a step of either sign.
+proc readTrip {code around} {
+    ::brw::bench::windowedTrip $code [format %.4f [expr {$around + 0.05}]] \
+        [format %.4f [expr {$around - 0.03}]] 0
+}
+
+set trips [list [readTrip 0 [::brw::bench::windowedTrip 0 1.45 1.0 0]]]
+for {set code 1} {$code < 32} {incr code} {
+    lappend trips [readTrip $code [lindex $trips end]]
 }
 
 set steps {}

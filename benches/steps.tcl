@@ -60,8 +60,10 @@ set released [expr {$clearOff + $edge}]
 set finish   [expr {$released + $hold}]
 set supply [list 0 0 $ramp $low]
 set clear  [list 0 0 $clearOn 0 [expr {$clearOn + $edge}] $low $clearOff $low $released 0]
+# The latched second is quiet, so its steps may reach 1 ms; the clear's
+# edges carry breakpoints.
 set log [::brw::bench::transient long_trip $supply $clear $code [list \
-    [::brw::bench::tran $finish] \
+    [::brw::bench::tran $finish 1e-3] \
     "meas tran latched_flag_v find v(flag) at=$clearOn" \
     "meas tran peak_v max v(flag) from=$released to=$finish"]]
 if {[::brw::bench::value $log latched_flag_v] < 0.9 * $low} {

@@ -7,7 +7,8 @@ Design-review runs
 ======================
 
 The runs below are make targets outside CI. Their figures were copied
-from the targets' output on 2026-12-21, with the circuit of this revision.
+from the targets' output on 2026-12-21; each section says whether it ran
+on this revision's circuit or the last one's.
 They use the Makefile's standalone headers, which load the devices and the
 passives of each corner as the sign-off configuration does, the divider's
 schematic and the core as extracted from its layout.
@@ -46,21 +47,24 @@ extracted core at every corner.
 3. Crossings (``make crossings``)
 =================================
 
-The whole-circuit sequence (``function``) and the rail events (``events``)
-were run once at the crossings of the specification's ranges, each after
-its own trim at 27 C, on the extracted core. The events ran at the
-crossing's own rail, not at 1.8 V. The results are given in the following
-table (``make crossings``, this revision).
+The whole-circuit sequence (``function``), the rail events (``events``)
+and the outages of the power-on set (``outage``) were run once at the
+crossings of the specification's ranges, each after its own trim at 27 C,
+on the extracted core of this revision. The events and the outages ran at
+the crossing's own rail, not at 1.8 V. The results are given in the
+following table (``make crossings``, this revision, run on 2026-12-21).
 
-==================  ============  =======  ====  ======  ===============  =========  =============
-Crossing            Devices       R and C  Temp  Rail    Sequence errors  Dip (ms)   Low-rail flag
-==================  ============  =======  ====  ======  ===============  =========  =============
-slow and cold       ss            high     0 C   1.62 V  0                1.89       14 uV
-fast, hot, low      ff            low      70 C  1.62 V  0                0.021      18 uV
-passives low        ss            low      0 C   1.62 V  0                1.66       1 uV
-passives high       ff            high     70 C  1.98 V  0                0.022      12 uV
-==================  ============  =======  ====  ======  ===============  =========  =============
+==================  =======  =======  ====  ======  ====  ===============  =========  =============  ============
+Crossing            Devices  R and C  Temp  Rail    Code  Sequence errors  Dip (ms)   Low-rail flag  Lowest flag
+                                                                                                     after outages
+==================  =======  =======  ====  ======  ====  ===============  =========  =============  ============
+slow and cold       ss       high     0 C   1.62 V  14    0                0.595      26 uV          1.62 V
+fast, hot, low      ff       low      70 C  1.62 V  10    0                0.0059     28 uV          1.62 V
+passives low        ss       low      0 C   1.62 V  15    0                0.551      26 uV          1.62 V
+passives high       ff       high     70 C  1.98 V  10    0                0.0071     20 uV          1.98 V
+==================  =======  =======  ====  ======  ====  ===============  =========  =============  ============
 
 Every crossing clears, sets in the dip, holds the flag and clears again,
-and the flag stayed at its rail after the recovery in each. No block
-stopped working, so no row was added for the crossings.
+and every outage of 1 us to 1 ms, with ramps back of 1 us, 100 us and
+10 ms, leaves the flag at the rail. No block stopped working, so no row was
+added for the crossings.

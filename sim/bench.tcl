@@ -308,13 +308,13 @@ proc ::brw::bench::armed {rail {width {}}} {
 # ----------------------------------------------------------------------------
 
 # Slow falling trip: armed at the top of the window and held there 300 ms,
-# the rail falls at 1 mV/ms and the rail is read where the flag crosses half
-# of it. The divider's ratio moves from its capacitors' to its string's over
-# hundreds of milliseconds after power-up at the slow-p corners, and the
-# hold makes each code's trip read the same settled part. The transient
+# or the hold given, the rail falls at 1 mV/ms and the rail is read where
+# the flag crosses half of it. The divider's ratio moves from its
+# capacitors' to its string's over hundreds of milliseconds after power-up
+# at the slow-p corners, and the hold reads a settled part. The transient
 # pauses before the ramp to check that the part is armed, then stops once
 # the flag is well up.
-proc ::brw::bench::slowTrip {code {range {}}} {
+proc ::brw::bench::slowTrip {code {range {}} {hold {}}} {
     variable window
     variable fallRate
     variable rampStep
@@ -322,9 +322,12 @@ proc ::brw::bench::slowTrip {code {range {}}} {
     if {$range eq {}} {
         set range $window
     }
+    if {$hold eq {}} {
+        set hold $rampSettle
+    }
     lassign $range floor top
     set start  [armed $top]
-    set begin  [expr {[dict get $start end] + $rampSettle}]
+    set begin  [expr {[dict get $start end] + $hold}]
     set finish [expr {$begin + ($top - $floor) / $fallRate}]
     set supply [list {*}[dict get $start supply] $begin $top $finish $floor]
     set control [list \
@@ -397,7 +400,9 @@ proc ::brw::bench::armedNodes {high} {
     }
     set inner [list xinput/nc [expr {0.2 * $high}] xinput/y 0 \
         xshifter/b2 [expr {0.75 * $high}] xshifter/b3 0 \
-        xrestorer/mid $high xrestorer/tripb $high xrestorer/x1 0]
+        xrestorer/mid $high xrestorer/tripb $high xrestorer/x1 0 \
+        xpoweron/armed $high xpoweron/held [expr {0.98 * $high}] xpoweron/disarm 0.02 \
+        xpoweron/mid 0.02 xpoweron/foot 0.02 xpoweron/rearm 0.1]
     foreach unit {1 2 3 4 5 6 7 9 10 11 12 13 14 16 18} {
         lappend inner xlatch/s$unit [expr {$unit * $high / 20.0}]
     }
@@ -576,9 +581,9 @@ proc ::brw::bench::armedFold {name code high low coarse fine} {
 
 # A slow trip outside the window moves the window 100 mV its way, three
 # times at most, so that a large or negative step is measured and not lost.
-proc ::brw::bench::windowedTrip {code high low} {
+proc ::brw::bench::windowedTrip {code high low {hold {}}} {
     for {set try 0} {$try < 4} {incr try} {
-        if {![catch {slowTrip $code [list $low $high]} trip]} {
+        if {![catch {slowTrip $code [list $low $high] $hold} trip]} {
             return $trip
         }
         if {[string match "*above the window*" $trip]} {
