@@ -9,16 +9,16 @@ set slow [::brw::bench::slowTrip $code]
 ::brw::bench::figure slow_trip_v [format %.4f $slow]
 
 # rails above the slow trip, V, and the hold that the current is read over;
-# the DC fold lies up to 10 mV above the slow trip at ss_cold, and a held
-# rail below it would trip, given seconds
-set aboves {0.015 0.040}
+# the DC fold lies up to 20 mV above the slow trip (fs), and a held rail
+# below it would trip, given seconds
+set aboves {0.025 0.040}
 set fall   1.0
 set hold   0.2
 set tail   0.05
 
 # Armed at 1.8 V, the rail falls at 1 V/s to its level and holds 200 ms;
 # the supply current is averaged over the hold's last 50 ms. The same
-# rail's current from the DC sweep of the armed macro, opened 10 mV above
+# rail's current from the DC sweep of the armed macro, opened 50 mV above
 # it, is printed beside it.
 foreach above $aboves {
     set level  [expr {$slow + $above}]
@@ -37,10 +37,12 @@ foreach above $aboves {
     if {[::brw::bench::value $log flag_peak_v] > 0.1 * $level} {
         error "the flag set during the $name hold"
     }
-    set rows [::brw::bench::armedRows dc_$name $code [format %.6f [expr {$level + 0.010}]] \
-        [format %.6f $level] 1e-3]
-    if {[::brw::bench::firstLatched $rows] >= 0} {
-        error "the DC sweep to [format %.4f $level] V latched"
+    # a fresh DC solution can open on the latched state (sim/bench.tcl,
+    # armedFold), so the sweep is the fold search's, which opens again
+    lassign [::brw::bench::armedFold dc_$name $code [format %.6f [expr {$level + 0.050}]] \
+        [format %.6f $level] 5e-3 1e-3] fold rows
+    if {$fold ne "low" || abs([lindex $rows end 0] - $level) > 1e-6} {
+        error "the armed DC sweep did not reach [format %.4f $level] V (fold $fold)"
     }
     set held [::brw::bench::value $log held_current]
     set swept [lindex $rows end 1]

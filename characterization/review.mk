@@ -35,7 +35,7 @@ $(CROSS_RUNS): build/%.txt: $(STANDALONE) $(CROSSINGS:%=build/%/header.spice)
 	    tclsh benches/$(subst cross_,,$(notdir $*)).tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
-# The near-trip DC sweep against transients held 15 and 40 mV above the slow
+# The near-trip DC sweep against transients held 25 and 40 mV above the slow
 # trip, at the corners where leakage and the first stage differ most.
 near-trip-hold: $(STANDALONE) build/tt/header.spice build/fs/header.spice build/ss_cold/header.spice
 	$(call CORNER_RUN,tt,near_trip_hold,27,1.8) tclsh characterization/near_trip_hold.tcl

@@ -781,3 +781,66 @@ the block adds 4 pA at tt. On a 10 ms ramp from 0 V at ss_cold and sf the
 block is held low only up to about 0.6 V of rail and does not fully
 disarm; MF still raises ``trip`` there and the flag comes up set.
 
+
+36. Divider trips read from a part powered up near them
+=======================================================
+
+The ``divider`` bench read each code's trip from a part powered up in
+100 us to 50 mV above the trip of the code before and cleared there. At
+fs, codes 1 to 3 read set at the first point of their ramps, which gave
+trips 50 mV apart, and with the window moving down for the codes after,
+``trim_monotonic`` -146 mV and ``trim_step`` 50.0 mV (``make curves``,
+``divider`` at fs). Cause: a part powered up only to 1.23 V at fs comes out
+of the power-up with ``armed`` of ``brw_poweron`` low and MF still partly
+on; during the clear ``trip`` rises from 0.10 to 0.24 V against the
+clear's pull-down, and when the clear ends the latch sets at once (a
+standalone transient of code 1 at fs). Powered up to 1.33 V it still set;
+powered up to 1.38 V, at code 4, it armed. A part in use powers up to 1.62 V or more and is cleared
+there, and one cleared below about 1.35 V after its power-up keeps its
+flag, which is what a brown-out flag is for. Fix: the bench powers each
+code up and clears it at 1.8 V, then takes the rail to 50 mV above the
+trip in 1 us per mV and ramps from there (fs steps 10.22 to 14.06 mV,
+standalone ``divider`` on the extracted core). The slow trip now also
+stops with an error where the flag sets at the first point of the ramp,
+so that a window that opens set moves up and is not read as a trip.
+
+
+37. Model with the decision and the power-on set
+================================================
+
+The model of entry 26 took the stage's balance where ``n0`` crosses half of
+``vlatch``. With the first stage's feedback, the current-limited first
+inverter and the power-on set in the core, its fit stopped at every corner
+with "the stage fit needs at least six points" (``model_agreement`` of the
+last CI run gave no value): the folds were sought at 15 rails from 0.8 to
+2.2 V, and below the trips the armed core holds ``n0`` at no level of
+``sense`` (1.1 V at sf). The attempts are given in the following table,
+each as the largest difference over the seven codes (standalone ``model``
+bench runs with the Makefile's corner headers).
+
+=======  =====================================================  ========  ========  ========  ========  ========
+Attempt  Model and fit                                          tt (mV)   ss_cold   ff_hot    sf (mV)   fs (mV)
+                                                                          (mV)      (mV)
+=======  =====================================================  ========  ========  ========  ========  ========
+1        the fold read from ``n0`` held below ``vlatch``, the   0.92      12.19     2.33      26.9      no value
+         feedback, the bounded first inverter and the
+         power-on set as equations; folds at 1.3 to 1.8 V
+2        as 1, the fold rails moved to span the codes' trips    not       not       not       not       no value
+         (to 2.1 V at sf); set times from a part powered up     recorded  recorded  recorded  recorded
+         and cleared 0.3 V above the trip, then falling to it
+3        as 2, the first inverter's leakage capped at 2e3 V/s   3.29      13.52     1.81      5.17      1.14
+         on ``cap_b1`` (from 1e4)
+=======  =====================================================  ========  ========  ========  ========  ========
+
+In attempt 1 the stage, fitted over 1.3 to 1.8 V, missed the folds of the
+sf trips, which lie up to 1.99 V, and the set-time runs, which powered the
+core up straight to the trip of code 16, failed at fs: a part powered up
+only to 1.32 V there keeps the power-on set partly on, and stayed set
+through its clear (entry 36). In attempt 2 the set times ran at fs, but the
+slow trip of code 20 stopped on "timestep too small" at ``n0`` as ``b1``
+snapped, with the first inverter's leakage at the ceiling of 1e4 V/s that
+ff_hot had needed; 4e3 V/s and below ran through in the same deck, and
+2e3 V/s moved that trip by 0.4 mV. Attempt 3 meets the specification's
+15 mV at every corner. The closest corner is ss_cold, where the model's
+trip lies 13.5 mV below the circuit's at code 0 and 11 mV above it at
+code 31.

@@ -13,44 +13,78 @@ namespace eval ::brw::model {
     # divider sweep, falling
     variable dividerRails {2.2 0.8 0.05}
 
-    # core sweeps: a rail each, sense rising through the balance
-    variable coreRails  {0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2}
-    variable senseSweep {-0.3 0.6 0.004}
+    # Core folds: a rail each, sense from low to high in coarse steps and
+    # then in fine ones around the fold.
+    variable senseSweep  {-0.1 0.6 0.01 1e-3}
+    variable guessWindow 0.03
 
-    # Points this far outside the codes' trips are left out of the second
-    # stage fit.
-    variable fitMargin 0.2
+    # The stage is fitted first at the rails given, then again on the grid
+    # of railStep that spans the codes' trips with railMargin to spare, at
+    # least railCount rails, the fewest that the stage fit takes, until the
+    # trips ask for no other rails. A stage fitted over a wider span misses
+    # the folds by more, and well below the trips the core may hold n0 at
+    # no level of sense (1.1 V at sf).
+    variable coreRails  {1.3 1.4 1.5 1.6 1.7 1.8}
+    variable railStep   0.1
+    variable railMargin 0.02
+    variable railPasses 4
+    variable railCount  6
 
-    # n0 as a share of vlatch where the stage's finite gain is read
-    variable drainShare 0.8
+    # n0 held below vlatch down to this drop, in coarse steps, then in fine
+    # ones from the last drop on
+    variable dropSweep {0.2 0.03 0.004 0.016}
 
-    # Set-time runs, at the trips of two codes near the ends: the armed sense
-    # level below the balance, two overdrives above it, and a clear long
-    # enough to arm the core at the low rail at ss_cold.
-    variable speedCodes  {4 27}
+    # Set-time runs, at the trips of two codes: the armed sense level below
+    # the fold, two overdrives above it, and a long clear.
+    variable speedCodes  {16 27}
     variable armedOffset 0.04
-    variable overdrives  {0.02 0.06}
+    variable overdrives  {0.003 0.009}
     variable armClear    20e-3
     variable settle      5e-3
-    variable setWindow   30e-3
+    variable setWindow   10e-3
+    variable leakCeiling 2e3
 
-    # small-signal runs: the frequency of the gate's charge, and the sweep
-    # that finds each tap's time constant
-    variable gateFrequency 100
-    variable tapSweep      {1e-4 1e6}
+    # n0 crosses the fold a few microseconds before the latch sets at fs,
+    # and a 50 us step jumped from above the fold to the latched state. A
+    # source of its own puts breakpoints at these spacings over these
+    # spans after the step, since a largest step of 1 us over the whole
+    # run takes 40 s.
+    variable marks {1e-6 1e-3 10e-6 10e-3}
+
+    # The part powers up and is cleared this far above the trip, then the
+    # rail falls to the trip in railFall. At fs the power-on block does not
+    # re-arm on a power-up straight to 1.32 V, and the part stays set through
+    # the clear.
+    variable armHeadroom 0.3
+    variable railFall    1e-3
 
     # t5, the last inverter's supply, as a share of vlatch
     variable tapRatio 0.95
 
-    # the model's chain stages that the fit does not set
+    # the model's stages that the fit does not set
     variable fixed {
-        tau_trip   1e-6
-        tau_latch  2e-6
-        swing      0.01
-        r_flag     10e3
-        g_state    1e-6
-        cap_n0     100e-15
+        cap_n0      1e-12
+        cap_b1      500e-15
+        slope_b1    1.3
+        vt_b1       0.4
+        on_ratio    1e3
+        current_fb  2e-10
+        slope_fb    1.3
+        vt_fb       0.5
+        g_clear     1e-6
+        chain_share 0.375
+        tau_chain   1e-6
+        tau_trip    1e-6
+        tau_latch   2e-6
+        swing       0.01
+        r_flag      10e3
+        g_state     1e-6
+        tau_power   100e-9
     }
+
+    # The power-on reset level is not fitted: the model takes this default
+    # until the power-on block is characterised.
+    variable resetVolts 1.1
 }
 
 proc ::brw::model::thermalVoltage {celsius} {
@@ -137,7 +171,7 @@ proc ::brw::model::dividerRun {} {
 # ----------------------------------------------------------------------------
 
 # The core from the netlist with its sources: the rail, bias and sense, and
-# clear through 1 kohm. Clear held high keeps the latch armed.
+# clear through 1 kohm.
 proc ::brw::model::coreLines {title supply bias sense clear} {
     set lines [list "* $title" \
         ".include [::brw::bench::setting header]" \
@@ -156,79 +190,162 @@ proc ::brw::model::coreLines {title supply bias sense clear} {
     return $lines
 }
 
-# The sense level at which n0 falls through half of vlatch, at each rail,
-# with bias on its ratio, and the level at which it has fallen to the early
-# share of vlatch. Returns points {vsg sense rail vlatch early}.
-proc ::brw::model::coreRun {biasTable} {
-    variable coreRails
-    variable senseSweep
-    variable drainShare
+# The armed core with n0 held by a source from low to high volts below
+# vlatch, and sense swept from low to high at each of those levels, clear
+# low. Holding n0 keeps the solver off the latched solution, which a sweep
+# of sense alone often lands on near the fold. Returns, for each armed
+# level of n0, {drop sense vlatch}: sense where the held n0 draws no current.
+#
+# trip is held low as well. At fs and 1.2 V the first point landed on the
+# latched solution with n0 held, and with trip held the power-on block can
+# land disarmed instead, which only loads the held source on trip.
+proc ::brw::model::heldRows {name rail bias senseRange dropRange} {
     set folder [::brw::bench::folder]
-    lassign $senseSweep low high step
-    set first [lindex $coreRails 0]
-    set lines [coreLines "core alone, balance of the input stage" "dc $first" "dc 0" "dc 0" "dc $first"]
-    foreach {node level} [::brw::bench::armedNodes $first] {
-        lappend lines [format ".nodeset v(xcore.%s)=%.6f" $node $level]
-    }
-    lappend lines ".control"
-    set index 0
-    set biases {}
-    foreach rail $coreRails {
-        set bias [expr {[::brw::fit::interpolate $biasTable $rail] * $rail}]
-        lappend biases $bias
-        lappend lines "alter vsupply dc = $rail" "alter vclear dc = $rail" "alter vbias dc = $bias" \
-            "dc vsense $low $high $step" \
-            "let margin = v(xcore.n0) - v(xcore.vlatch) / 2" \
-            "meas dc balance_$index when margin=0 fall=1" \
-            "let early = v(xcore.n0) - $drainShare * v(xcore.vlatch)" \
-            "meas dc early_$index when early=0 fall=1" \
-            "let vlatch_$index = v(xcore.vlatch)\[0\]" \
-            "print vlatch_$index"
-        incr index
-    }
-    lappend lines ".endc" ".end"
-    set output [::brw::bench::batch [writeDeck $folder/core.spice $lines]]
-
-    set points {}
-    set index 0
-    foreach rail $coreRails bias $biases {
-        set level [::brw::bench::valueOrNone $output balance_$index]
-        set early [::brw::bench::valueOrNone $output early_$index]
-        if {$level ne {} && $early ne {}} {
-            set vlatch [::brw::bench::value $output vlatch_$index]
-            lappend points [list [expr {$vlatch - $bias}] $level $rail $vlatch $early]
+    lassign $senseRange senseLow senseHigh senseStep
+    lassign $dropRange dropLow dropHigh dropStep
+    set senseCount [expr {int(round(($senseHigh - $senseLow) / $senseStep)) + 1}]
+    set dropCount [expr {int(round(($dropHigh - $dropLow) / $dropStep)) + 1}]
+    set first [format %.7f [expr {$rail - $dropLow}]]
+    set last [format %.7f [expr {$rail - $dropLow - ($dropCount - 1) * $dropStep}]]
+    set lines [coreLines "core alone, armed, n0 held" "dc $rail" "dc $bias" "dc $senseLow" "dc 0"]
+    lappend lines "vhold xcore.n0 0 dc $first" "vtrip xcore.trip 0 dc 0"
+    foreach {node level} [::brw::bench::armedNodes $rail] {
+        if {$node ne "n0"} {
+            lappend lines [format ".nodeset v(xcore.%s)=%.6f" $node $level]
         }
-        incr index
     }
-    return $points
+    lappend lines ".control" "set wr_singlescale" \
+        "dc vsense $senseLow [format %.7f [expr {$senseLow + ($senseCount - 1) * $senseStep}]] $senseStep vhold $first $last -$dropStep" \
+        "wrdata $folder/$name.dat i(vhold) v(xcore.trip) v(xcore.vlatch)" \
+        ".endc" ".end"
+    ::brw::bench::batch [writeDeck $folder/$name.spice $lines]
+    set rows [::brw::fit::readRows $folder/$name.dat 4]
+    if {[llength $rows] != $senseCount * $dropCount} {
+        error "$name: [llength $rows] rows, expected [expr {$senseCount * $dropCount}]"
+    }
+    set levels {}
+    for {set column 0} {$column < $dropCount} {incr column} {
+        set block [lrange $rows [expr {$column * $senseCount}] [expr {($column + 1) * $senseCount - 1}]]
+        set crossing [::brw::fit::zeroCrossing $block $rail]
+        if {$crossing ne {}} {
+            lappend levels [list [expr {$dropLow + $column * $dropStep}] {*}$crossing]
+        }
+    }
+    return $levels
 }
 
-# Time from a step of sense past the balance to the flag set, for each
-# overdrive, at one rail. The part powers up with sense below the balance,
-# is cleared for armClear, longer than the trim's clear, and settles before
-# the step.
-proc ::brw::model::setTimes {speedRail bias level} {
+# The fold of the armed core at one rail: the highest sense level at which
+# the held n0 draws no current with the latch armed. A coarse grid, over
+# the whole sense sweep or around a guess, finds it roughly, and a fine
+# one around it. Returns {fold drop vlatch levels}: the fold, n0's drop
+# below vlatch and vlatch there, and the fine grid's levels
+# {drop sense vlatch}.
+proc ::brw::model::fold {name rail bias {guess {}}} {
+    variable senseSweep
+    variable dropSweep
+    variable guessWindow
+    lassign $senseSweep low high coarse fine
+    lassign $dropSweep dropHigh dropCoarse dropFine dropLow
+    if {$guess ne {}} {
+        set low [format %.4f [expr {$guess - $guessWindow}]]
+        set high [format %.4f [expr {$guess + $guessWindow}]]
+    }
+    set levels [heldRows $name.coarse $rail $bias [list $low $high $coarse] [list $dropCoarse $dropHigh $dropCoarse]]
+    lassign [::brw::fit::highest $levels $dropHigh] level drop
+    set deepest [expr {min($dropHigh, $drop + $dropCoarse)}]
+
+    # The stage's gain falls at high rails, so the fine grid reaches below
+    # the shallowest coarse level as well, where the drain fit needs it.
+    set floor [expr {min($level - 2.5 * $coarse, [lindex $levels 0 1] - 1.5 * $coarse)}]
+    set window [list [format %.7f $floor] [format %.7f [expr {$level + 0.3 * $coarse}]] $fine]
+    set levels [heldRows $name.fine $rail $bias $window [list $dropLow $deepest $dropFine]]
+    lassign [::brw::fit::highest $levels $deepest] level drop
+
+    # The held level rises steeply over the last millivolts of drop before
+    # the chain flips, so the end is swept again in finer steps.
+    set end [list [format %.7f [expr {$level - 0.5 * $fine}]] [format %.7f [expr {$level + 2.0 * $fine}]] [expr {$fine / 10.0}]]
+    set ends [heldRows $name.end $rail $bias $end [list [expr {$drop - $dropFine}] [expr {$drop + $dropFine}] [expr {$dropFine / 8.0}]]]
+    lassign [::brw::fit::highest $ends [expr {$drop + $dropFine}]] level drop
+    set vlatch [lindex [lsearch -inline -index 0 -real $ends $drop] 2]
+    return [list $level $drop $vlatch $levels]
+}
+
+# The fold at each rail given that points {vsg fold rail vlatch drop levels}
+# lack, with bias on its ratio, each rail's coarse grid placed from the two
+# nearest folds. Returns the points and the new ones, by rail.
+proc ::brw::model::coreRun {biasTable rails {points {}}} {
+    foreach rail $rails {
+        if {[lsearch -index 2 -real $points $rail] >= 0} {
+            continue
+        }
+        set bias [expr {[::brw::fit::interpolate $biasTable $rail] * $rail}]
+        set guess {}
+        if {[llength $points] > 1} {
+            set byDistance [lsort -real -index 0 [lmap point $points {
+                list [expr {abs([lindex $point 2] - $rail)}] $point
+            }]]
+            lassign [lindex $byDistance 0 1] - first railFirst
+            lassign [lindex $byDistance 1 1] - second railSecond
+            set guess [expr {$first + ($first - $second) / ($railFirst - $railSecond) * ($rail - $railFirst)}]
+        }
+        lassign [fold fold_[format %.0f [expr {$rail * 1e3}]]mv $rail $bias $guess] level drop vlatch levels
+        lappend points [list [expr {$vlatch - $bias}] $level $rail $vlatch $drop $levels]
+    }
+    return [lsort -real -index 2 $points]
+}
+
+# Times from a step of sense past the fold to n0 at the fold and to the
+# flag set, for each overdrive, at one rail. The part powers up above the
+# rail with sense below the fold, is cleared for armClear, longer than the
+# trim's clear, falls to the rail and settles before the step. Returns
+# {gap tFold tFlag} for each overdrive, gap being vlatch less n0 before the
+# step.
+proc ::brw::model::setTimes {speedRail bias level switchVolts} {
     variable armedOffset
     variable overdrives
     variable armClear
     variable settle
     variable setWindow
+    variable armHeadroom
+    variable railFall
+    variable marks
     set folder [::brw::bench::folder]
-    set start [::brw::bench::armed $speedRail $armClear]
-    set begin [expr {[dict get $start end] + $settle}]
+    set top [expr {$speedRail + $armHeadroom}]
+    set start [::brw::bench::armed $top $armClear]
+    set end [dict get $start end]
+    set down [expr {$end + $railFall}]
+    set begin [expr {$down + $settle}]
     set finish [expr {$begin + $setWindow}]
-    set clear [::brw::bench::pwl [dict get $start clear]]
-    set supply [::brw::bench::pwl [dict get $start supply]]
-    set times {}
+    set up [lindex [dict get $start supply] 2]
+    set biasTop [expr {$bias * $top / $speedRail}]
+    set clear [::brw::bench::pwl [::brw::bench::approached [dict get $start clear]]]
+    set supply [::brw::bench::pwl [::brw::bench::approached [list 0 0 $up $top $end $top $down $speedRail]]]
+    set biasRamp [::brw::bench::pwl [::brw::bench::approached [list 0 0 $up $biasTop $end $biasTop $down $bias]]]
+    set points [list 0 0]
+    set time $begin
+    foreach {spacing span} $marks {
+        set count [expr {int(round($span / $spacing))}]
+        for {set index 0} {$index < $count} {incr index} {
+            set time [expr {$time + $spacing}]
+            lappend points [format %.9g $time] [expr {$index % 2}]
+        }
+    }
+    set breakpoints [::brw::bench::pwl $points]
+
+    set results {}
     foreach overdrive $overdrives {
         set armedLevel [expr {$level - $armedOffset}]
-        set sense [::brw::bench::pwl [list 0 0 [dict get $start end] $armedLevel $begin $armedLevel \
-            [expr {$begin + 1e-6}] [expr {$level + $overdrive}]]]
-        set name set_[format %.0f [expr {$speedRail * 1e3}]]mv_[format %.0f [expr {$overdrive * 1e3}]]mv
-        set lines [coreLines "core alone, set time" $supply "pwl(0 0 [lindex [dict get $start supply] 2] $bias)" \
-            $sense $clear]
+        set sense [::brw::bench::pwl [::brw::bench::approached [list 0 0 $end $armedLevel \
+            $begin $armedLevel [expr {$begin + 1e-6}] [expr {$level + $overdrive}]]]]
+        set name set_[format %.0f [expr {$speedRail * 1e3}]]mv_[format %.1f [expr {$overdrive * 1e3}]]mv
+        set lines [coreLines "core alone, set time" $supply $biasRamp $sense $clear]
+        lappend lines "vmarks marks 0 $breakpoints" "rmarks marks 0 1meg"
         lappend lines ".control" [::brw::bench::tran $finish] \
             "meas tran armed_flag_v find v(flag) at=$begin" \
+            "let gap = v(xcore.vlatch) - v(xcore.n0)" \
+            "meas tran gap_v find gap at=$begin" \
+            "let drop = gap - $switchVolts" \
+            "meas tran fold_time when drop=0 rise=1 from=$begin" \
             "let half = v(vdd) / 2" \
             "meas tran set_time when v(flag)=half rise=1 from=$begin" \
             ".endc" ".end"
@@ -236,178 +353,228 @@ proc ::brw::model::setTimes {speedRail bias level} {
         if {[::brw::bench::value $output armed_flag_v] > 0.1 * $speedRail} {
             error "the core was set before the step in $name"
         }
-        set time [::brw::bench::valueOrNone $output set_time]
-        if {$time eq {}} {
-            error "the core did not set within [expr {$setWindow * 1e3}] ms in $name"
+        set times {}
+        foreach measure {fold_time set_time} {
+            set time [::brw::bench::valueOrNone $output $measure]
+            if {$time eq {}} {
+                error "no $measure within [expr {$setWindow * 1e3}] ms in $name"
+            }
+            lappend times [expr {$time - $begin}]
         }
-        lappend times [expr {$time - $begin}]
+        lappend results [list [::brw::bench::value $output gap_v] {*}$times]
     }
-    return $times
-}
-
-# The input nfet's gate capacitance and its drain overlap, from the charge
-# that an AC rail on sense drives at the balance, where n0 answers: the gate
-# takes I = jw (Ca vsense - Cgd vn0). Returns {Ca Cgd}.
-proc ::brw::model::gateCharge {rail bias level} {
-    variable gateFrequency
-    set folder [::brw::bench::folder]
-    set lines [coreLines "core alone, gate charge at the balance" "dc $rail" "dc $bias" "dc $level ac 1" "dc $rail"]
-    foreach {node value} [::brw::bench::armedNodes $rail] {
-        lappend lines [format ".nodeset v(xcore.%s)=%.6f" $node $value]
-    }
-    lappend lines ".control" "ac lin 1 $gateFrequency $gateFrequency" \
-        "let current = -i(vsense)" \
-        "let current_re = real(current)" "let current_im = imag(current)" \
-        "let sense_re = real(v(sense))" "let sense_im = imag(v(sense))" \
-        "let n0_re = real(v(xcore.n0))" "let n0_im = imag(v(xcore.n0))" \
-        "print current_re current_im sense_re sense_im n0_re n0_im" ".endc" ".end"
-    set output [::brw::bench::batch [writeDeck $folder/gate.spice $lines]]
-    foreach name {current_re current_im sense_re sense_im n0_re n0_im} {
-        set $name [::brw::bench::value $output $name]
-    }
-    set omega [expr {2.0 * acos(-1.0) * $gateFrequency}]
-    return [::brw::fit::gateCharge $omega [list $current_re $current_im] [list $sense_re $sense_im] [list $n0_re $n0_im]]
-}
-
-# Sense at each code as one RC, with the core's gate capacitance on it, at
-# that code's trip. The string is a distributed line, so the capacitance
-# that a kick from n0 meets grows as it spreads; it is read at the stage's
-# own frequency, one over 2 pi times its set time, and the resistance at
-# the sweep's lowest frequency. Returns {taus capacitances}, the latter with
-# the gate.
-proc ::brw::model::tapRun {trips gateFarads frequency} {
-    variable tapSweep
-    set folder [::brw::bench::folder]
-    lassign $tapSweep low high
-    set lines [dividerLines "divider alone, sense impedance at each code's trip" [lindex $trips 0] \
-        [list "cgate sense 0 $gateFarads" "isense 0 sense dc 0 ac 1"]]
-    lappend lines ".control"
-    for {set code 0} {$code < 32} {incr code} {
-        lappend lines {*}[codeLines $code] \
-            "alter vsupply dc = [lindex $trips $code]" \
-            "ac dec 10 $low $high" \
-            "let resistive = real(v(sense))" \
-            "let reactive = imag(v(sense))" \
-            "meas ac resistance_$code find resistive at=$low" \
-            "meas ac reactance_$code find reactive at=$frequency"
-    }
-    lappend lines ".endc" ".end"
-    set output [::brw::bench::batch [writeDeck $folder/taps.spice $lines]]
-    set taus {}
-    set capacitances {}
-    for {set code 0} {$code < 32} {incr code} {
-        set resistance [::brw::bench::value $output resistance_$code]
-        set reactance [::brw::bench::value $output reactance_$code]
-        if {!($resistance > 0.0 && $reactance < 0.0)} {
-            error "sense at code $code shows [format %.3g $resistance] ohm and [format %.3g $reactance] ohm"
-        }
-        set capacitance [expr {-1.0 / (2.0 * acos(-1.0) * $frequency * $reactance)}]
-        lappend capacitances $capacitance
-        lappend taus [expr {$resistance * $capacitance}]
-    }
-    return [list $taus $capacitances]
+    return $results
 }
 
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
 
-# Every parameter of the model from the block runs at the header's corner
-# and the temperature given. Returns a dict of the card's parameters and
-# what the fit saw.
-proc ::brw::model::fit {celsius} {
-    variable fitMargin
-    variable drainShare
+# The divider's ratios and the stage, from the divider and from the core's
+# folds, at the header's corner and the temperature given. The stage is
+# fitted at the rails given first, then on rails that span the trips of the
+# codes given, until those rails no longer change. Returns a dict of the
+# card's parameters, less the speeds, and what the fit saw.
+proc ::brw::model::stageFit {celsius rails codes} {
     variable tapRatio
     variable fixed
-    variable overdrives
+    variable resetVolts
+    variable railStep
+    variable railMargin
+    variable railPasses
+    variable railCount
     set ut [thermalVoltage $celsius]
-
-    # stage balance over every rail, then over the rails the trips span
     lassign [dividerRun] senseTables biasTable
-    set points [coreRun $biasTable]
-    set stage [::brw::fit::stage [lmap point $points {lrange $point 0 1}] $ut]
-    set biasRatio [::brw::fit::interpolate $biasTable 1.45]
-    lassign [::brw::fit::ratiosAtTrip $stage $senseTables $biasRatio $ut] ratios trips
-    set low  [expr {[tcl::mathfunc::min {*}$trips] - $fitMargin}]
-    set high [expr {[tcl::mathfunc::max {*}$trips] + $fitMargin}]
-    set near [lmap point $points {
-        if {[lindex $point 2] < $low || [lindex $point 2] > $high} continue
-        lrange $point 0 1
-    }]
-    set stage [::brw::fit::stage $near $ut]
-    set middle [lindex [lsort -real $trips] 15]
-    set biasRatio [::brw::fit::interpolate $biasTable $middle]
-    lassign [::brw::fit::ratiosAtTrip $stage $senseTables $biasRatio $ut] ratios trips
-    set residual [::brw::fit::stageError $stage $near $ut]
+    set computed [coreRun $biasTable $rails]
+
+    # stage, ratios and trips on the rails, until the rails are the ones
+    # that the trips ask for
+    for {set pass 1} {1} {incr pass} {
+        set points [lmap rail $rails {lindex $computed [lsearch -index 2 -real $computed $rail]}]
+        set folds [lmap point $points {lrange $point 0 1}]
+        set stage [::brw::fit::stage $folds $ut]
+
+        # bias at 1.45 V first, then at the middle trip
+        set biasRatio [::brw::fit::interpolate $biasTable 1.45]
+        lassign [::brw::fit::ratiosAtTrip $stage $senseTables $biasRatio $ut] ratios trips
+        set middle [lindex [lsort -real $trips] 15]
+        set biasRatio [::brw::fit::interpolate $biasTable $middle]
+        lassign [::brw::fit::ratiosAtTrip $stage $senseTables $biasRatio $ut] ratios trips
+
+        set wanted [::brw::fit::railsFor [lmap code $codes {lindex $trips $code}] $railStep $railMargin $railCount]
+        if {$wanted eq $rails} {
+            break
+        }
+        if {$pass >= $railPasses} {
+            error "the fold rails still move after $railPasses passes, from {$rails} to {$wanted}"
+        }
+        set rails $wanted
+        set computed [coreRun $biasTable $rails $computed]
+    }
+    set residual [::brw::fit::stageError $stage $folds $ut]
+    set switchVolts [::brw::fit::switchVolts [lmap point $points {
+        lassign $point - - - vlatch drop
+        list $vlatch [expr {$vlatch - $drop}]
+    }]]
+
+    # gain near the top, between n0 a quarter and a half of the switching
+    # voltage below vlatch, short of the feedback
+    set drops [list [expr {$switchVolts / 4.0}] [expr {$switchVolts / 2.0}]]
     set drainVolts [lmap point $points {
-        lassign $point - level rail vlatch early
-        if {$rail < $low || $rail > $high} continue
-        ::brw::fit::drainVolts $stage $ut $level $early [expr {(0.5 - $drainShare) * -$vlatch}]
+        set levels [lindex $point 5]
+        ::brw::fit::drainVolts $stage $ut [lmap drop $drops {::brw::fit::senseAtDrop $levels $drop}] $drops
     }]
     set drainVolt [lindex [lsort -real $drainVolts] [expr {[llength $drainVolts] / 2}]]
-
-    # gate charge at the middle code's trip
-    set vsg [expr {(1.0 - $biasRatio) * $middle}]
-    lassign [gateCharge $middle [expr {$biasRatio * $middle}] [::brw::fit::balance $stage $vsg $ut]] gateFarads overlapFarads
-
-    # speed at the trips of two codes near the ends
-    variable speedCodes
-    set speeds {}
-    set delays {}
-    set setTimes {}
-    foreach rail [lmap code $speedCodes {lindex $trips $code}] {
-        set vsg [expr {(1.0 - $biasRatio) * $rail}]
-        set level [::brw::fit::balance $stage $vsg $ut]
-        set times [setTimes $rail [expr {$biasRatio * $rail}] $level]
-        lappend setTimes {*}$times
-        set swingN0 [expr {$rail * (1.0 - $tapRatio / 2.0)}]
-        lassign [::brw::fit::speed $stage $vsg $ut $swingN0 $overdrives $times] perFarad delay
-        lappend speeds $rail $perFarad
-        lappend delays $delay
-    }
-    lassign $speeds lowRail lowSpeed highRail highSpeed
-    if {!($highSpeed > $lowSpeed)} {
-        error "the stage is no faster at [format %.3f $highRail] V than at [format %.3f $lowRail] V"
-    }
-    set speedVolt [expr {($highRail - $lowRail) / log($highSpeed / $lowSpeed)}]
-
-    # each tap as one RC at the stage's frequency, from the first overdrive's
-    # set times
-    set stageTime [expr {sqrt([lindex $setTimes 0] * [lindex $setTimes 2])}]
-    set stageFrequency [expr {1.0 / (2.0 * acos(-1.0) * $stageTime)}]
-    lassign [tapRun $trips $gateFarads $stageFrequency] taus capacitances
-
-    # b4 falls from the tap to half the rail in ln(2 tapRatio) chain constants
-    set chainDelay [expr {max(([lindex $delays 0] + [lindex $delays 1]) / 2.0, 1e-6)}]
 
     set parameters [dict create]
     for {set code 0} {$code < 32} {incr code} {
         dict set parameters ratio$code [lindex $ratios $code]
     }
     dict set parameters bias_ratio $biasRatio
-    for {set code 0} {$code < 32} {incr code} {
-        dict set parameters coupling$code [expr {$overlapFarads / [lindex $capacitances $code]}]
-    }
-    for {set code 0} {$code < 32} {incr code} {
-        dict set parameters tau_sense$code [lindex $taus $code]
-    }
     dict for {name value} $stage {
         dict set parameters $name $value
     }
-    dict set parameters current_n [expr {$lowSpeed * [dict get $fixed cap_n0]}]
     dict set parameters v_drain $drainVolt
-    dict set parameters speed_rail $lowRail
-    dict set parameters speed_volt $speedVolt
+    dict set parameters v_switch $switchVolts
     dict set parameters tap_ratio $tapRatio
-    dict set parameters tau_chain [expr {$chainDelay / log(2.0 * $tapRatio)}]
+    dict set parameters v_reset $resetVolts
     dict for {name value} $fixed {
         dict set parameters $name $value
     }
     return [dict create parameters $parameters trips $trips residual $residual \
-        points [llength $near] set_times $setTimes chain_delays $delays \
-        gate_farads $gateFarads overlap_farads $overlapFarads drain_volts $drainVolts \
-        stage_frequency $stageFrequency]
+        rails $rails folds $folds drain_volts $drainVolts]
+}
+
+# Every parameter of the model from the block runs at the header's corner
+# and the temperature given: the stage fit, then the speed of the stage
+# and the first inverter's leakage from set times at the trips of two codes. The whole delay from the fold to the flag is given to the
+# first inverter, whose pfet must lift b1 to the chain's threshold. Returns a dict of the card's parameters and what the fit
+# saw.
+proc ::brw::model::fit {celsius} {
+    variable coreRails
+    variable tapRatio
+    variable fixed
+    variable overdrives
+    variable speedCodes
+    variable leakCeiling
+    set ut [thermalVoltage $celsius]
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+    }
+    set result [stageFit $celsius $coreRails $codes]
+    set parameters [dict get $result parameters]
+    set trips [dict get $result trips]
+    set stage [dict filter $parameters key vt_n slope_n vt_p slope_p log_ratio]
+    set biasRatio [dict get $parameters bias_ratio]
+    set switchVolts [dict get $parameters v_switch]
+
+    set speeds {}
+    set leaks {}
+    set setTimes {}
+    foreach rail [lmap code $speedCodes {lindex $trips $code}] {
+        set bias [expr {$biasRatio * $rail}]
+        set vsg [expr {(1.0 - $biasRatio) * $rail}]
+        set level [::brw::fit::balance $stage $vsg $ut]
+        set runs [setTimes $rail $bias $level $switchVolts]
+        lappend setTimes {*}$runs
+        set gap [expr {([lindex $runs 0 0] + [lindex $runs 1 0]) / 2.0}]
+        lassign [::brw::fit::speed $stage $vsg $ut [expr {$switchVolts - $gap}] $overdrives \
+            [lmap run $runs {lindex $run 1}]] perFarad -
+        lappend speeds $rail $perFarad
+        foreach run $runs overdrive $overdrives {
+            lassign $run - foldTime setTime
+            set fall [expr {$perFarad * [::brw::fit::surplus $stage $level $overdrive $ut]}]
+            lappend leaks [::brw::fit::leakPerFarad $ut [dict get $fixed slope_b1] [dict get $fixed on_ratio] \
+                [expr {[dict get $fixed chain_share] * $rail}] $fall [expr {$setTime - $foldTime}]]
+        }
+    }
+    lassign $speeds lowRail lowSpeed highRail highSpeed
+    if {!($highSpeed > $lowSpeed)} {
+        error "the stage is no faster at [format %.3f $highRail] V than at [format %.3f $lowRail] V"
+    }
+    set speedVolt [expr {($highRail - $lowRail) / log($highSpeed / $lowSpeed)}]
+    set leak [expr {exp([tcl::mathop::+ {*}[lmap value $leaks {expr {log($value)}}]] / [llength $leaks])}]
+
+    # A faster first inverter than leakCeiling volts a second makes the snap
+    # too stiff for the solver: at ff_hot, and at fs with 1e4, where the slow
+    # trip of code 20 stopped on a time step too small at the fold. On the
+    # 1 mV/ms ramp the ceiling moves that trip by 0.4 mV.
+    set leak [expr {min($leak, $leakCeiling)}]
+
+    dict set parameters current_n [expr {$lowSpeed * [dict get $fixed cap_n0]}]
+    dict set parameters speed_rail $lowRail
+    dict set parameters speed_volt $speedVolt
+    dict set parameters current_b1 [expr {$leak * [dict get $fixed cap_b1]}]
+    dict set result parameters $parameters
+    dict set result set_times $setTimes
+    dict set result leaks $leaks
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Model against the circuit
+# ----------------------------------------------------------------------------
+
+# A circuit trip outside the window moves the window 300 mV its way, three
+# times at most, so that a large disagreement is printed and not lost.
+proc ::brw::model::circuitTrip {code window} {
+    lassign $window floor top
+    for {set try 0} {$try < 4} {incr try} {
+        if {![catch {::brw::bench::slowTrip $code [list $floor $top]} trip]} {
+            return $trip
+        }
+        if {[string match "*above the window*" $trip]} {
+            set top [expr {$top + 0.3}]
+        } elseif {[string match "*below the window*" $trip]} {
+            set floor [expr {$floor - 0.3}]
+        } else {
+            error $trip $::errorInfo
+        }
+    }
+    error "code $code did not trip between $floor V and $top V"
+}
+
+# The slow falling trip of the model with the card given and of the whole
+# circuit at each code, on the same ramp, armed above volts over the fit's
+# trip and ending below volts under it. Returns rows
+# {code fit model circuit error_mv}.
+proc ::brw::model::compare {card trips codes above below} {
+    set windows [lmap code $codes {
+        set expected [lindex $trips $code]
+        list [expr {$expected - $below}] [expr {$expected + $above}]
+    }]
+    ::brw::bench::useModel [osdi] $card [header [::brw::bench::setting temp]]
+    set modelTrips [lmap code $codes window $windows {::brw::bench::slowTrip $code $window}]
+    ::brw::bench::useTransistors
+    set circuitTrips [lmap code $codes window $windows {circuitTrip $code $window}]
+    return [lmap code $codes model $modelTrips circuit $circuitTrips {
+        list $code [lindex $trips $code] $model $circuit [expr {($model - $circuit) * 1e3}]
+    }]
+}
+
+# The model's DC trip from the fit against the whole circuit's slow falling
+# trip at each code, windowed as in compare. Returns rows
+# {code fit circuit error_mv}.
+proc ::brw::model::compareFold {trips codes above below} {
+    ::brw::bench::useTransistors
+    return [lmap code $codes {
+        set expected [lindex $trips $code]
+        set circuit [circuitTrip $code [list [expr {$expected - $below}] [expr {$expected + $above}]]]
+        list $code $expected $circuit [expr {($expected - $circuit) * 1e3}]
+    }]
+}
+
+# Prints the rows of compare and returns the largest error in mV.
+proc ::brw::model::report {rows} {
+    puts [format "%-6s %-12s %-12s %-12s %s" code fit_v model_v circuit_v error_mv]
+    set errors {}
+    foreach row $rows {
+        lassign $row code fit model circuit error
+        lappend errors [expr {abs($error)}]
+        puts [format "%-6d %-12.4f %-12.4f %-12.4f %+.2f" $code $fit $model $circuit $error]
+    }
+    return [tcl::mathfunc::max {*}$errors]
 }
 
 # A .model card for the parameters.
@@ -415,7 +582,7 @@ proc ::brw::model::card {parameters} {
     set lines [list "* bootrailwatch model parameters, written by the model fit" \
         ".model brw_model bootrailwatch"]
     dict for {name value} $parameters {
-        lappend lines [format "+ %-10s = %.8g" $name $value]
+        lappend lines [format "+ %-11s = %.8g" $name $value]
     }
     return [join $lines \n]
 }

@@ -24,6 +24,7 @@ namespace eval ::brw::bench {
     variable trimTemp   27
     variable window     {1.10 1.80}
     variable fallRate   1.0
+    variable dropRate   1000.0
     variable maxStep    50e-6
     variable rampStep   200e-6
     variable rampSettle 0.3
@@ -311,12 +312,16 @@ proc ::brw::bench::armed {rail {width {}}} {
 # or the hold given, the rail falls at 1 mV/ms and the rail is read where
 # the flag crosses half of it. The divider's ratio moves from its
 # capacitors' to its string's over hundreds of milliseconds after power-up
-# at the slow-p corners, and the hold reads a settled part. The transient
-# pauses before the ramp to check that the part is armed, then stops once
-# the flag is well up.
-proc ::brw::bench::slowTrip {code {range {}} {hold {}}} {
+# at the slow-p corners, and the hold reads a settled part. Given a rail
+# to arm at above the top, the part powers up and is cleared there, as in
+# use, and after the hold the rail falls to the top at 1 mV/us; the divider
+# is settled to its ratio within 1 ms of such a step (brw_divider's rows).
+# The transient pauses before the ramp to check that the part is armed,
+# then stops once the flag is well up.
+proc ::brw::bench::slowTrip {code {range {}} {hold {}} {arm {}}} {
     variable window
     variable fallRate
+    variable dropRate
     variable rampStep
     variable rampSettle
     if {$range eq {}} {
@@ -326,10 +331,18 @@ proc ::brw::bench::slowTrip {code {range {}} {hold {}}} {
         set hold $rampSettle
     }
     lassign $range floor top
-    set start  [armed $top]
-    set begin  [expr {[dict get $start end] + $hold}]
+    if {$arm eq {} || $arm < $top} {
+        set arm $top
+    }
+    set start  [armed $arm]
+    set held   [expr {[dict get $start end] + $hold}]
+    set begin  [expr {$held + ($arm - $top) / $dropRate}]
     set finish [expr {$begin + ($top - $floor) / $fallRate}]
-    set supply [list {*}[dict get $start supply] $begin $top $finish $floor]
+    set supply [dict get $start supply]
+    if {$arm > $top} {
+        lappend supply $held $arm
+    }
+    lappend supply $begin $top $finish $floor
     set control [list \
         "stop when time > $begin" \
         [tran $finish $rampStep] \
@@ -348,6 +361,9 @@ proc ::brw::bench::slowTrip {code {range {}} {hold {}}} {
     set trip [valueOrNone $log trip_v]
     if {$trip eq {}} {
         error "flag clear at $floor V, trip is below the window"
+    }
+    if {$trip > $top - 0.5e-3} {
+        error "flag set at once at $top V, trip is above the window"
     }
     return $trip
 }
@@ -581,9 +597,9 @@ proc ::brw::bench::armedFold {name code high low coarse fine} {
 
 # A slow trip outside the window moves the window 100 mV its way, three
 # times at most, so that a large or negative step is measured and not lost.
-proc ::brw::bench::windowedTrip {code high low {hold {}}} {
+proc ::brw::bench::windowedTrip {code high low {hold {}} {arm {}}} {
     for {set try 0} {$try < 4} {incr try} {
-        if {![catch {slowTrip $code [list $low $high] $hold} trip]} {
+        if {![catch {slowTrip $code [list $low $high] $hold $arm} trip]} {
             return $trip
         }
         if {[string match "*above the window*" $trip]} {

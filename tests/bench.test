@@ -123,7 +123,7 @@ test bench-tran-line {The transient line carries the largest step} -body {
 
 # Runs the slow ramp on stub cells whose flag crosses half the rail where
 # the rail equals the trip given.
-proc stubTrip {trip} {
+proc stubTrip {trip {cells slow_trip_cells.spice} {window {}} {arm {}}} {
     global testDirectory
     close [file tempfile folder slow_trip]
     file delete $folder
@@ -131,11 +131,11 @@ proc stubTrip {trip} {
     set header [::tcltest::makeFile ".temp 27\n.param stubtrip=$trip" stub_header.spice $folder]
     array set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) [file join $testDirectory cases slow_trip_cells.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $testDirectory cases $cells]
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_TEMP) 27
     try {
-        return [::brw::bench::slowTrip 0]
+        return [::brw::bench::slowTrip 0 $window {} $arm]
     } finally {
         file delete -force $folder
         foreach name [array names ::env SIGNOFF_*] {
@@ -156,6 +156,14 @@ test bench-slow-trip-above {A flag set at the top of the ramp is an error} -body
 test bench-slow-trip-below {A flag still clear at the floor is an error} -body {
     stubTrip 1.05
 } -returnCodes error -result {flag clear at 1.10 V, trip is below the window}
+
+test bench-slow-trip-armed-above {Armed at 1.8 V, the rail falls to the top and the trip is read} -body {
+    stubTrip 1.4321 slow_trip_cells.spice {1.10 1.50} 1.8
+} -match within -result {1.4321 0.0002}
+
+test bench-slow-trip-at-once {A flag that sets 100 us into the ramp is an error} -body {
+    stubTrip 0 slow_trip_at_once_cells.spice
+} -returnCodes error -result {flag set at once at 1.80 V, trip is above the window}
 
 test bench-setting-missing {A missing environment setting is an error} -body {
     unset -nocomplain ::env(SIGNOFF_NOSUCH)

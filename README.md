@@ -51,8 +51,8 @@ set. The tap string carries MOS decoupling capacitors and MIM ratio
 capacitors toward `vlatch`.
 
 The comparator-latch core (`brw_input`, `brw_shifter`, `brw_latch`,
-`brw_restorer`, `brw_poweron`) is drawn in Magic by `layout/brw_core.tcl` and every bench
-simulates it as extracted. The divider stays a schematic. The layout is
+`brw_restorer`, `brw_poweron`) is drawn in Magic by `layout/brw_core.tcl`
+and every bench simulates it as extracted. The divider stays a schematic. The layout is
 shown in `doc/brw_core.png`.
 
 A Verilog-A model, `model/bootrailwatch.va`, compiled by OpenVAF, holds the
@@ -74,6 +74,8 @@ The block diagram is shown below.
    | MIM ratio caps      |------->|        ^                 ^          v           |
    +---------------------+        |        | vlatch  vshift, t3..t5  brw_restorer --+--> flag
      ^ trim4..trim0               |   brw_latch <----- trip -+---- (NOR, clear)     |
+                                  |                          +---- brw_poweron      |
+                                  |                                (vdd, vlatch)    |
                                   +---------------------------------------^---------+
                                                                           clear
 ```
@@ -102,56 +104,53 @@ the design notes (`doc/failures.rst`).
 
 ## 2. Results
 
-Every figure below comes from the `signoff run` of the clean-clone CI run
-of commit 8d754c6 on 2026-12-21, with the core as extracted from its layout
-and the divider as its schematic, and gives the worst value over the
-specification's corners (tt, ss_cold, ff_hot, sf, fs) and the 20 mismatch
-samples where a row has them. The rows of the specification are
-summarised in the following table.
+The figures of every row at every corner, the verdict of each sign-off run
+and the run that made them are on the results page, `doc/results.rst`,
+written by `make results` from that run's sign-off reports; this page
+copies no figure from it. The rows are listed in the following table, with
+their limits and their status in that run.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| `iq_typical` | at most 100 nA | 3.87 nA | tt | met |
-| `iq_fast_hot` (stretch) | at most 300 nA | 360 nA | ff_hot | missed, gates nothing |
-| `trim_step` | at most 25 mV | 20.7 mV | sf (20.3 at ff_hot, 17.0 at tt, 16.6 at ss_cold, 14.2 at fs) | met |
-| `trim_monotonic` | at least 0 mV | 10.7 mV | fs | met |
-| `untrimmed_code` | 1 to 30 | 2 to 28 | sf, fs | met |
-| `untrimmed_code_mismatch` | 1 to 30 | 8 to 15 | tt, 20 samples | met |
-| `trip_trimmed` | 1.42 to 1.48 V | 1.451 to 1.465 V | all corners, 27 C | met, core extracted |
-| `trip_over_temperature` | 1.33 to 1.57 V | 1.418 to 1.520 V | sf 0 C, fs 70 C | met |
-| `trip_over_temperature_stretch` | 1.40 to 1.50 V | 1.520 V | fs, 70 C | missed by 20 mV, gates nothing |
-| `dip_sets_flag` | at most 3 ms | 1.90 ms | ss_cold | met |
-| `no_false_set` | at most 0.18 V | 16 uV | ff_hot | met |
-| `flag_holds` | at least 1.62 V | 1.80 V | every corner | met |
-| `ramp_sets_flag` | at least 1.62 V | 1.80 V | every corner | met |
-| `function_typical` | 0 errors | 0 | tt | met |
-| `function_every_corner` | 0 errors | 0 | every corner | met |
-| `model_agreement` | at most 15 mV | 10.4 mV | sf (tt 4.7, ss_cold 7.1, ff_hot 7.4, fs 2.1) | met in standalone `model` bench runs of this revision, not in that CI run |
+| Row | Limit | Status |
+|---|---|---|
+| `iq_typical` | at most 100 nA | STATUS |
+| `iq_fast_hot` (stretch) | at most 300 nA | STATUS |
+| `trim_step` | at most 25 mV | STATUS |
+| `trim_monotonic` | at least 0 mV | STATUS |
+| `untrimmed_code` | 1 to 30 | STATUS |
+| `untrimmed_code_mismatch` | 1 to 30 | STATUS |
+| `trip_trimmed` | 1.42 to 1.48 V | STATUS |
+| `trip_over_temperature` | 1.33 to 1.57 V | STATUS |
+| `trip_over_temperature_stretch` | 1.40 to 1.50 V | STATUS |
+| `dip_sets_flag` | at most 3 ms | STATUS |
+| `no_false_set` | at most 0.18 V | STATUS |
+| `flag_holds` | at least 1.62 V | STATUS |
+| `ramp_sets_flag` | at least 1.62 V | STATUS |
+| `function_typical` | 0 errors | STATUS |
+| `function_every_corner` | 0 errors | STATUS |
+| `model_agreement` | at most 15 mV | STATUS |
+| `core_function` (drawn core) | 0 errors | STATUS |
 
-The project's own rows, from the cases of the design review, are given in
+The project's own rows, from the cases of the design review, are listed in
 the following table.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| `outage_sets_flag` | at least 1.45 V | 0.4 nV | ss_cold, 10 us outage (sf 1.2 nV) | missed, pending; 100 us and 1 ms met everywhere |
-| `rise_no_false_set` | at most 0.18 V | 5.9 uV | ff_hot | met |
-| `fall_no_false_set` | at most 0.18 V | 0.2 uV | tt | met |
-| `step_trip_agreement` | at most 5 mV | 40.4 mV | ss_cold (sf 14.1 mV, others under 0.3 mV) | missed, pending |
+| Row | Limit | Status |
+|---|---|---|
+| `near_trip_excess` | at most 20 nA | STATUS |
+| `trim_reads_agree` | at most 0 | STATUS |
+| `clear_after_long_trip` | at most 0.18 V | STATUS |
+| `dip_pair_no_false_set` | at most 0.18 V | STATUS |
+| `outage_sets_flag` | at least 1.45 V | STATUS |
+| `rise_no_false_set` | at most 0.18 V | STATUS |
+| `fall_no_false_set` | at most 0.18 V | STATUS |
+| `step_trip_agreement` | at most 5 mV | STATUS |
+| `model_agreement_quick` (tt) | at most 15 mV | STATUS |
 
-The trim on the Verilog-A model over 1,000 mismatch parts at each corner
-(`make population` of this revision, `doc/population.rst`) put every
-trimmed part inside 1.42 to 1.48 V, but 106 parts at fs cannot be trimmed
-(no code sets the flag at 1.45 V) and 2 at sf (every code sets it); this
-is listed in `signoff/pending`. The datasheet, `doc/datasheet.rst`, gives
-the characteristics at each corner with the run that made each figure.
-
-The trim codes found at 1.45 V and 27 C are 11, 14, 10, 2 and 28 at tt,
-ss_cold, ff_hot, sf and fs. The drawn core `brw_core` is 55.6 x 46.6 um
-(2593 um2), clean in Magic and KLayout DRC, matched in LVS, and meets
-`core_function` at every corner extracted (`signoff run
-signoff/brw_core.toml` ends in `SIGNOFF PASS`). That run of `.ci/run`,
-both sign-off runs and their faults included, took about 14 minutes (849 s
-of `make test`) on the 8-core machine.
+Items not met are in `signoff/pending` with their figures and reasons. The
+datasheet, `doc/datasheet.rst`, gives the characteristics at each corner
+with the run that made each figure, and the design notes,
+`doc/failures.rst`, every failure met on the way with its cause and fix.
+The drawn core `brw_core` is 81.2 x 47.2 um; its layout note is
+`doc/layout.rst`.
 
 ## 3. Set-up
 
@@ -161,28 +160,32 @@ make test     # tcltest suite, signoff run on both configurations, then the pend
 ```
 
 The project needs `signoff`, the sign-off command installed on the
-machine, as well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and the SKY130
-kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and
+machine, as well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and
+the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and
 only `SIGNOFF PASS` is signed off. Items not met yet are listed in
 `signoff/pending` with their figures and reasons.
 
 `make model` compiles the Verilog-A model with OpenVAF into
 `build/model/bootrailwatch.osdi`, which the `model` bench and the
-population load.
+population load; the `model_quick` bench fits the stage alone and compares
+its DC trip with the circuit's slow trip at codes 3 and 28.
 
-Other make targets record design runs outside CI: `make form` (the
-threshold form over temperature), `make gmin` (the trim and the slow
-falling trip at ss_cold with `gmin` 1e-17 against 1e-19), `make crossings`
-(the whole-circuit sequence and the rail events at slow and cold, fast and
-hot at the lowest rail, and passives against devices) and `make picture`
-(the layout picture), with results in `doc/review_runs.rst`. For the
-datasheet, `make characterize` measures currents, energies, dip response
-and the shortest dip and clear at the five corners, `make curves` writes
-the tables in `doc/curves/` from the divider, temperature and
-characterisation runs, `make plots` draws the datasheet's PNG plots from
+Other make targets record design runs outside CI, in
+`characterization/`: `make form` (the threshold form over temperature),
+`make gmin` (the trim and the slow falling trip at ss_cold with `gmin`
+1e-17 against 1e-19), `make crossings` (the whole-circuit sequence, the
+rail events and the outages at slow and cold, fast and hot at the lowest
+rail, and passives against devices), `make near-trip-hold` (the near-trip
+DC sweep against held transients) and `make picture` (the layout
+picture), with results in `doc/review_runs.rst`. For the datasheet, `make
+characterize` measures currents, energies, dip response and the shortest
+dip and clear at the five corners, `make energy` the trip and clear
+energies alone, `make curves` writes the tables in `doc/curves/` from the
+divider, temperature and characterisation runs, `make plots` draws the datasheet's PNG plots from
 those tables with gnuplot (Debian's `gnuplot-nox`), and `make population`
 runs the production trim on the model over 1,000 mismatch samples at each
-corner and writes `doc/population.rst`.
+corner and writes `doc/population.rst`. `make results RUN="text naming
+the run"` writes `doc/results.rst` from the reports in `build/signoff`.
 
 ## 4. Layout of the project
 
@@ -190,7 +193,7 @@ The folders are listed in the following table.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: `brw_divider` (with its size table and writer), `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer` |
+| `xschem/` | leaf schematics: `brw_divider` (with its size table and writer), `brw_input`, `brw_shifter`, `brw_latch`, `brw_restorer`, `brw_poweron` |
 | `spice/` | `brw_core` and `bootrailwatch`, the levels above the leaves |
 | `layout/` | the Magic script that draws `brw_core`, and the script of its picture |
 | `benches/` | the ngspice decks and Tcl command benches that signoff runs |
