@@ -112,38 +112,38 @@ their limits and their status in that run.
 
 | Row | Limit | Status |
 |---|---|---|
-| `iq_typical` | at most 100 nA | STATUS |
-| `iq_fast_hot` (stretch) | at most 300 nA | STATUS |
-| `trim_step` | at most 25 mV | STATUS |
-| `trim_monotonic` | at least 0 mV | STATUS |
-| `untrimmed_code` | 1 to 30 | STATUS |
-| `untrimmed_code_mismatch` | 1 to 30 | STATUS |
-| `trip_trimmed` | 1.42 to 1.48 V | STATUS |
-| `trip_over_temperature` | 1.33 to 1.57 V | STATUS |
-| `trip_over_temperature_stretch` | 1.40 to 1.50 V | STATUS |
-| `dip_sets_flag` | at most 3 ms | STATUS |
-| `no_false_set` | at most 0.18 V | STATUS |
-| `flag_holds` | at least 1.62 V | STATUS |
-| `ramp_sets_flag` | at least 1.62 V | STATUS |
-| `function_typical` | 0 errors | STATUS |
-| `function_every_corner` | 0 errors | STATUS |
-| `model_agreement` | at most 15 mV | STATUS |
-| `core_function` (drawn core) | 0 errors | STATUS |
+| `iq_typical` | at most 100 nA | met |
+| `iq_fast_hot` (stretch) | at most 300 nA | stretch, missed |
+| `trim_step` | at most 25 mV | met |
+| `trim_monotonic` | at least 0 mV | met |
+| `untrimmed_code` | 1 to 30 | met |
+| `untrimmed_code_mismatch` | 1 to 30 | met |
+| `trip_trimmed` | 1.42 to 1.48 V | met |
+| `trip_over_temperature` | 1.33 to 1.57 V | met |
+| `trip_over_temperature_stretch` | 1.40 to 1.50 V | stretch, missed |
+| `dip_sets_flag` | at most 3 ms | met |
+| `no_false_set` | at most 0.18 V | met |
+| `flag_holds` | at least 1.62 V | met |
+| `ramp_sets_flag` | at least 1.62 V | met |
+| `function_typical` | 0 errors | met |
+| `function_every_corner` | 0 errors | met |
+| `model_agreement` | at most 15 mV | met |
+| `core_function` (drawn core) | 0 errors | met |
 
 The project's own rows, from the cases of the design review, are listed in
 the following table.
 
 | Row | Limit | Status |
 |---|---|---|
-| `near_trip_excess` | at most 20 nA | STATUS |
-| `trim_reads_agree` | at most 0 | STATUS |
-| `clear_after_long_trip` | at most 0.18 V | STATUS |
-| `dip_pair_no_false_set` | at most 0.18 V | STATUS |
-| `outage_sets_flag` | at least 1.45 V | STATUS |
-| `rise_no_false_set` | at most 0.18 V | STATUS |
-| `fall_no_false_set` | at most 0.18 V | STATUS |
-| `step_trip_agreement` | at most 5 mV | STATUS |
-| `model_agreement_quick` (tt) | at most 15 mV | STATUS |
+| `near_trip_excess` | at most 20 nA | met |
+| `trim_reads_agree` | at most 0 | met |
+| `clear_after_long_trip` | at most 0.18 V | met |
+| `dip_pair_no_false_set` | at most 0.18 V | met |
+| `outage_sets_flag` | at least 1.45 V | met |
+| `rise_no_false_set` | at most 0.18 V | met |
+| `fall_no_false_set` | at most 0.18 V | met |
+| `step_trip_agreement` | at most 5 mV | pending |
+| `model_agreement_quick` (tt) | at most 15 mV | met |
 
 Items not met are in `signoff/pending` with their figures and reasons. The
 datasheet, `doc/datasheet.rst`, gives the characteristics at each corner
@@ -164,6 +164,14 @@ machine, as well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and
 the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and
 only `SIGNOFF PASS` is signed off. Items not met yet are listed in
 `signoff/pending` with their figures and reasons.
+
+`make test` took 1806 s in the CI run of the results page. The whole
+macro's rows took 1137 s, eight simulations at a time: among them 30
+`trim` runs of about a minute each (20 of them mismatch samples), the
+`model` bench at 6 to 11 minutes a corner and the `divider` bench at 3 to
+4.5. Its planted faults took 624 s, mostly the tap fault's five `divider`
+runs, two at a time, and the drawn core under a minute. That is 6 s over
+the 30 minutes aimed at, with no room yet for two more configurations.
 
 `make model` compiles the Verilog-A model with OpenVAF into
 `build/model/bootrailwatch.osdi`, which the `model` bench and the
