@@ -19,22 +19,17 @@ energy: $(CHARACTERIZE:%=build/%/energy/figures.txt)
 # Each corner prints its figures once it ends, so parallel runs do not
 # interleave. A failed run keeps its output in figures.part and leaves no
 # figures.txt, so the next make runs it again.
-$(CHARACTERIZE:%=build/%/characterize/figures.txt): build/%/characterize/figures.txt: \
-        $(STANDALONE) build/%/header.spice $(CHARACTERIZE_SOURCES)
-	@mkdir -p $(dir $@)
-	@rm -f $@
-	$(call CORNER_RUN,$*,characterize,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
-	    tclsh characterization/characterize.tcl > $(@:.txt=.part) 2>&1; \
-	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
-	    if [ $$status -ne 0 ]; then echo "$*: characterize failed, see $(@:.txt=.part)"; exit 1; fi; \
-	    mv $(@:.txt=.part) $@
-
-$(CHARACTERIZE:%=build/%/energy/figures.txt): build/%/energy/figures.txt: \
-        $(STANDALONE) build/%/header.spice $(CHARACTERIZE_SOURCES)
-	@mkdir -p $(dir $@)
-	@rm -f $@
-	$(call CORNER_RUN,$*,energy,$(word 1,$(CORNER_$*)),$(word 2,$(CORNER_$*))) \
-	    tclsh characterization/energy.tcl > $(@:.txt=.part) 2>&1; \
-	    status=$$?; echo "== $*"; cat $(@:.txt=.part); \
-	    if [ $$status -ne 0 ]; then echo "$*: energy failed, see $(@:.txt=.part)"; exit 1; fi; \
-	    mv $(@:.txt=.part) $@
+# corner_figures RUN: build/CORNER/RUN/figures.txt from characterization/RUN.tcl
+define corner_figures
+$$(CHARACTERIZE:%=build/%/$(1)/figures.txt): build/%/$(1)/figures.txt: \
+        $$(STANDALONE) build/%/header.spice $$(CHARACTERIZE_SOURCES)
+	@mkdir -p $$(dir $$@)
+	@rm -f $$@
+	$$(call CORNER_RUN,$$*,$(1),$$(word 1,$$(CORNER_$$*)),$$(word 2,$$(CORNER_$$*))) \
+	    tclsh characterization/$(1).tcl > $$(@:.txt=.part) 2>&1; \
+	    status=$$$$?; echo "== $$*"; cat $$(@:.txt=.part); \
+	    if [ $$$$status -ne 0 ]; then echo "$$*: $(1) failed, see $$(@:.txt=.part)"; exit 1; fi; \
+	    mv $$(@:.txt=.part) $$@
+endef
+$(eval $(call corner_figures,characterize))
+$(eval $(call corner_figures,energy))

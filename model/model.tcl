@@ -516,23 +516,11 @@ proc ::brw::model::fit {celsius} {
 # Model against the circuit
 # ----------------------------------------------------------------------------
 
-# A circuit trip outside the window moves the window 300 mV its way, three
-# times at most, so that a large disagreement is printed and not lost.
+# A circuit trip outside the window moves the window 300 mV its way,
+# three times at most, so that a large disagreement is printed and not lost.
 proc ::brw::model::circuitTrip {code window} {
     lassign $window floor top
-    for {set try 0} {$try < 4} {incr try} {
-        if {![catch {::brw::bench::slowTrip $code [list $floor $top]} trip]} {
-            return $trip
-        }
-        if {[string match "*above the window*" $trip]} {
-            set top [expr {$top + 0.3}]
-        } elseif {[string match "*below the window*" $trip]} {
-            set floor [expr {$floor - 0.3}]
-        } else {
-            error $trip $::errorInfo
-        }
-    }
-    error "code $code did not trip between $floor V and $top V"
+    return [::brw::bench::windowedTrip $code $top $floor {} {} 0.3]
 }
 
 # The slow falling trip of the model with the card given and of the whole

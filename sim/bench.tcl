@@ -595,17 +595,18 @@ proc ::brw::bench::armedFold {name code high low coarse fine} {
     error "code $code: eight sweeps dropped onto the latched solution between $high V and $low V and each was armed again"
 }
 
-# A slow trip outside the window moves the window 100 mV its way, three
-# times at most, so that a large or negative step is measured and not lost.
-proc ::brw::bench::windowedTrip {code high low {hold {}} {arm {}}} {
+# A slow trip outside the window moves the window by step volts its way,
+# 100 mV unless given, three times at most, so that a large or negative
+# step is measured and not lost.
+proc ::brw::bench::windowedTrip {code high low {hold {}} {arm {}} {step 0.1}} {
     for {set try 0} {$try < 4} {incr try} {
         if {![catch {slowTrip $code [list $low $high] $hold $arm} trip]} {
             return $trip
         }
         if {[string match "*above the window*" $trip]} {
-            set high [format %.4f [expr {$high + 0.1}]]
+            set high [format %.4f [expr {$high + $step}]]
         } elseif {[string match "*below the window*" $trip]} {
-            set low [format %.4f [expr {$low - 0.1}]]
+            set low [format %.4f [expr {$low - $step}]]
         } else {
             error $trip $::errorInfo
         }

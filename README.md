@@ -149,7 +149,7 @@ Items not met are in `signoff/pending` with their figures and reasons. The
 datasheet, `doc/datasheet.rst`, gives the characteristics at each corner
 with the run that made each figure, and the design notes,
 `doc/failures.rst`, every failure met on the way with its cause and fix.
-The drawn core `brw_core` is 81.2 x 47.2 um; its layout note is
+The drawn core `brw_core` is 81.2 x 47.2 um, the box that `layout/brw_core.tcl` draws (`make layout`); its layout note is
 `doc/layout.rst`.
 
 ## 3. Set-up
