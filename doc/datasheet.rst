@@ -155,12 +155,18 @@ must set the flag within 3 ms; 5 ms at 1.62 V must set nothing; a set flag
 must hold at 1.80 V for 5 ms. Their figures are rows of the results page
 (``dip_sets_flag``, ``no_false_set``, ``flag_holds``).
 
-The time from a step of the rail from 1.8 V to a level below the trimmed
-trip to the flag set is given in the following table and in
+The time from a step of the rail from 1.8 V to a level below the slow
+falling trip of the trimmed code to the flag set, on a part powered up and
+cleared 5 ms before the step (a 100 us ramp to 1.8 V, a 5 ms clear, then
+the step at once), is given in the following table and in
 ``dip_depth.png`` (transistors, ``make characterize`` of this revision). A
-dash means that the flag had not set 20 ms after the step; at ss_cold and
-sf a step lands ``sense`` a few millivolts off its ratio, as in
-``step_trip_agreement`` (section 7).
+dash means that the flag had not set 20 ms after the step. The table
+describes such a freshly powered part. A part whose divider has settled at
+its rail (section 3.2), as a part in use has, sets sooner at tt, ss_cold
+and sf. The set times at fs are withdrawn from the table and the plot,
+because a later run of the same steps at fs on this revision's netlist did
+not reproduce them. Those steps on settled parts and that fs run were run
+outside the project's recorded runs, and no figure of theirs is given here.
 
 ========  ========  ========  ========  ========  ========  ========
 Corner    5 mV      10 mV     20 mV     50 mV     100 mV    200 mV
@@ -169,14 +175,14 @@ tt        10.58 ms  4.92 ms   0.13 ms   0.062 ms  0.042 ms  0.056 ms
 ss_cold   --        --        --        0.99 ms   0.60 ms   0.66 ms
 ff_hot    0.014 ms  0.012 ms  0.009 ms  0.007 ms  0.005 ms  0.006 ms
 sf        --        17.95 ms  0.47 ms   0.17 ms   0.13 ms   0.13 ms
-fs        0.022 ms  0.033 ms  0.030 ms  0.014 ms  0.019 ms  0.027 ms
 ========  ========  ========  ========  ========  ========  ========
 
 .. image:: dip_depth.png
 
 The shortest dip from 1.8 V to 1.25 V, with 1 us edges, that sets the flag
-is 14.7 us at tt, 297 us at ss_cold, 1 us or less at ff_hot, 58 us at sf
-and 2.1 us at fs (transistors, ``make characterize``, bisected to 10 %).
+on a part powered up and cleared 5 ms before the dip is 14.7 us at tt,
+297 us at ss_cold, 1 us or less at ff_hot, 58 us at sf and 2.1 us at fs
+(transistors, ``make characterize``, bisected to 10 %).
 
 Every total loss of the rail sets the flag: outages at 0 V of 1 us, 10 us,
 100 us and 1 ms ended by a 100 us ramp, and a 10 us outage ended by ramps of
@@ -408,7 +414,11 @@ The following items are not met.
   a few millivolts off its ratio after a step (design notes, entry 23).
 - The trim range does not hold the mismatch spread at the skewed corners:
   on the model of the last revision, 106 of 1,000 parts at fs cannot be
-  trimmed and 2 at sf (section 4.1, design notes, entry 27).
+  trimmed and 2 at sf (section 4.1, design notes, entry 27). This
+  revision's transistors also leave mismatch samples at sf and fs outside
+  the range, found in trims of mismatch samples at those corners run
+  outside the project's recorded runs; the sign-off run samples mismatch
+  at tt alone, where ``untrimmed_code_mismatch`` is met.
 - Stretch: the quiescent current at ff_hot exceeds 300 nA, and the trip over
   temperature leaves 1.40 to 1.50 V at fs and 70 C (results page).
 - The divider and the macro's top are not drawn yet, and the macro has no

@@ -134,4 +134,7 @@ E4    A power-on set reset by any fall sets the       breaks    Reset level a ra
 E5    Feedback gated by ``b1`` alone has no gain      breaks    ``b1`` switches where ``n0`` is n Ut ln 100      ``near_trip`` on a 0.2 mV grid, ``lowest_n0_share``   Fixed (entry 30)
       where ``n0`` parks                                        below ``vshift``, by a pull-down matched to its
                                                                 pull-up; the cascode narrows the band
+E6    The dip table read as a settled part's; its fs  gap       Start named; fs times withdrawn; row status      Datasheet, 3.4 and 7; README                          Fixed
+      row was not reproduced; the mismatch row is               given by corner
+      met at tt alone
 ====  ==============================================  ========  ===============================================  ====================================================  ===============================================

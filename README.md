@@ -108,7 +108,9 @@ The figures of every row at every corner, the verdict of each sign-off run
 and the run that made them are on the results page, `doc/results.rst`,
 written by `make results` from that run's sign-off reports; this page
 copies no figure from it. The rows are listed in the following table, with
-their limits and their status in that run.
+their limits and their status in that run; the status of
+`untrimmed_code_mismatch` also names the corners that the run does not
+sample.
 
 | Row | Limit | Status |
 |---|---|---|
@@ -117,7 +119,7 @@ their limits and their status in that run.
 | `trim_step` | at most 25 mV | met |
 | `trim_monotonic` | at least 0 mV | met |
 | `untrimmed_code` | 1 to 30 | met |
-| `untrimmed_code_mismatch` | 1 to 30 | met |
+| `untrimmed_code_mismatch` | 1 to 30 | met at tt, where the run takes its 20 samples; missed at sf and fs (`trim_range_population` in `signoff/pending`) |
 | `trip_trimmed` | 1.42 to 1.48 V | met |
 | `trip_over_temperature` | 1.33 to 1.57 V | met |
 | `trip_over_temperature_stretch` | 1.40 to 1.50 V | stretch, missed |
